@@ -1,0 +1,35 @@
+# thuja-qvco build
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+
+.PHONY: all rtl test pytest signoff system clean
+
+all: rtl
+
+# logic for the cosimulation
+rtl: build/rtl/amp_cal.vvp
+
+build/rtl/amp_cal.vvp: rtl/amp_cal.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# whole oscillator at the typical corner
+system: all
+	$(SIGNOFF) sim signoff/qvco.toml system --corner tt
+
+# measurement tests, then sign-off of every configuration
+test: all pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -v tests
+
+signoff: all
+	@set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+		echo "signoff run $$config"; \
+		$(SIGNOFF) run $$config; \
+	done
+
+clean:
+	rm -rf build

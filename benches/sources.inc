@@ -1,0 +1,31 @@
+* common testbench sources
+
+* supplies and reference through their source impedance
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.1
+vnext vdd_ns 0 {vdd}
+vrefsource vref_source 0 1.0
+rref vref_source vref 100
+
+* clock and enable, 50 ps edges through 50 ohm, enable 0.2 ns after a clock edge
+vclock clock_source 0 pulse(0 {vdd} 0.5n 50p 50p 2.45n 5n)
+rclock clock_source clk 50
+venable enable_source 0 pwl(0 0 {t_enable} 0 {t_enable+50p} {vdd})
+renable enable_source en 50
+
+* next stages of I and Q
+xnexti i_outp i_outn vdd_ns 0 next_stage
+xnextq q_outp q_outn vdd_ns 0 next_stage
+
+* Kick core Q a quarter period before core I, toward the unwanted Q-leading mode,
+* so that every run shows the wanted mode winning from a wrong start.
+ikickq q_p q_n pwl(0 0 {t_enable+0.3n} 0 {t_enable+0.31n} 200u {t_enable+0.32n} 0)
+ikicki i_p i_n pwl(0 0 {t_enable+0.335n} 0 {t_enable+0.345n} 200u {t_enable+0.355n} 0)
+
+* Tank noise of 6.4 pA/rtHz, from 4kT/R with R about 400 ohm, as a held random current in
+* 50 ps steps. The rms of 1.0 uA includes the hold's loss of 4 dB at 10 GHz. Shorter steps
+* put a breakpoint every few timesteps and stalled ngspice in the saturated full-scale start-up.
+inoiseip i_p 0 dc 0 trrandom(2 50p 0 1.0u 0)
+inoisein i_n 0 dc 0 trrandom(2 50p 0 1.0u 0)
+inoiseqp q_p 0 dc 0 trrandom(2 50p 0 1.0u 0)
+inoiseqn q_n 0 dc 0 trrandom(2 50p 0 1.0u 0)

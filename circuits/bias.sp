@@ -1,0 +1,39 @@
+* bias
+.subckt bias vdd vss vref nbias nbias_d nbias_b vbase
+
+* reference
+* 5.6 kohm sets 83 uA at typical, so vref gives no more than 100 uA at the fast corner
+xreference vref nbias vss rppd w=2u l=43.3u
+* one DAC unit, so the DAC ratio follows the corners
+xdiode nbias nbias vss vss sg13_lv_nmos w=4u l=0.3u ng=2
+
+* nbias reservoir
+* Eight 7.35 pF plates keep the gate charge of a trial step within 0.7 % of nbias at the
+* fast corner. Each plate adds about 60 ns to the power-up settling at the slow corner.
+xreservoir1 nbias vss cap_cmim w=70u l=70u
+xreservoir2 nbias vss cap_cmim w=70u l=70u
+xreservoir3 nbias vss cap_cmim w=70u l=70u
+xreservoir4 nbias vss cap_cmim w=70u l=70u
+xreservoir5 nbias vss cap_cmim w=70u l=70u
+xreservoir6 nbias vss cap_cmim w=70u l=70u
+xreservoir7 nbias vss cap_cmim w=70u l=70u
+xreservoir8 nbias vss cap_cmim w=70u l=70u
+
+* detector and buffer bias
+* narrow to give 25 uA at its 0.5 V drain
+xmirror pmos_gate nbias vss vss sg13_lv_nmos w=1.3u l=0.3u ng=1
+xpmos_diode pmos_gate pmos_gate vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+xpmos_detector nbias_d pmos_gate vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+xpmos_buffer nbias_b pmos_gate vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+xdiode_detector nbias_d nbias_d vss vss sg13_lv_nmos w=4u l=1u ng=2
+xdiode_buffer nbias_b nbias_b vss vss sg13_lv_nmos w=4u l=1u ng=2
+
+* base bias
+* 200 ohm and a 200 uA sink give about vdd - 40 mV and 12 mV of sag at 60 uA of base current
+xbase_resistor vdd vbase vss rppd w=4u l=2.8u
+* 6.5 times the nbias_d diode
+xbase_sink vbase nbias_d vss vss sg13_lv_nmos w=26u l=1u ng=13
+* referred to vdd like vbase itself
+xbase_decouple vbase vdd cap_cmim w=50u l=50u
+
+.ends bias

@@ -1,0 +1,54 @@
+* thuja-qvco top level
+.include tank_inductor.sp
+.include quad_core.sp
+.include tail_dac.sp
+.include bias.sp
+.include peak_detector.sp
+.include strongarm.sp
+.include cml_buffer.sp
+
+.subckt qvco vdd vss vref vtune clk en code0 code1 code2 code3 code4 clk_buf en_buf cmp i_outp i_outn q_outp q_outn i_p i_n q_p q_n
+
+* The tank nodes are ports only so that a testbench can kick and probe them.
+
+* interface cells
+xclk clk_buf clk vdd vss sg13g2_buf_2
+xen en_buf en vdd vss sg13g2_buf_2
+xgate0 b0 code0 en_buf vdd vss sg13g2_and2_1
+xgate1 b1 code1 en_buf vdd vss sg13g2_and2_1
+xgate2 b2 code2 en_buf vdd vss sg13g2_and2_1
+xgate3 b3 code3 en_buf vdd vss sg13g2_and2_1
+xgate4 b4 code4 en_buf vdd vss sg13g2_and2_1
+
+* bias and tail current
+xbias vdd vss vref nbias nbias_d nbias_b vbase bias
+xdac b0 b1 b2 b3 b4 nbias ti_sw ti_cpl tq_sw tq_cpl vss tail_dac
+
+* quadrature core and tanks
+xcore i_p i_n q_p q_n vtune vbase ti_sw ti_cpl tq_sw tq_cpl vss quad_core
+xtanki i_p i_n vdd tank_inductor
+xtankq q_p q_n vdd tank_inductor
+
+* amplitude detector, with a dummy on Q for equal loads
+xdet i_p i_n vref vpk vrep nbias_d vdd vss peak_detector
+xdummy q_p q_n vref vpk_dummy vrep_dummy nbias_d vdd vss peak_detector
+xcmp clk_buf vpk vrep cmp vdd vss strongarm
+
+* output buffers
+xbufi i_p i_n i_outp i_outn nbias_b vdd vss cml_buffer
+xbufq q_p q_n q_outp q_outn nbias_b vdd vss cml_buffer
+
+* estimated wiring of the routed nets
+xwclk clk_buf vss cparasitic c=20f
+xwen en_buf vss cparasitic c=20f
+xwb0 b0 vss cparasitic c=10f
+xwb1 b1 vss cparasitic c=10f
+xwb2 b2 vss cparasitic c=10f
+xwb3 b3 vss cparasitic c=10f
+xwb4 b4 vss cparasitic c=10f
+xwpk vpk vss cparasitic c=5f
+xwrep vrep vss cparasitic c=5f
+xwcmp cmp vss cparasitic c=5f
+xwvb vbase vss cparasitic c=20f
+xwnb nbias vss cparasitic c=20f
+.ends qvco

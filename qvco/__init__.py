@@ -1,0 +1,1 @@
+"""thuja-qvco measurements"""

@@ -1,0 +1,382 @@
+"""Oscillator waveform measurements"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+MIN_PERIODS = 20
+SETTLE_LOW_V = 0.3
+SETTLE_HIGH_V = 0.5
+CODE_THRESHOLD_V = 0.4
+HYSTERESIS = 0.1
+
+SYSTEM_COLUMNS = [
+    "time", "ip", "in", "qp", "qn", "oip", "oin", "oqp", "oqn",
+    "tisw", "ticpl", "tqsw", "tqcpl", "idd", "en", "b0", "b1", "b2", "b3", "b4",
+]
+VCE_PAIRS = [
+    ("ip", "tisw"), ("in", "tisw"), ("ip", "ticpl"), ("in", "ticpl"),
+    ("qp", "tqsw"), ("qn", "tqsw"), ("qp", "tqcpl"), ("qn", "tqcpl"),
+]
+
+
+class MeasureError(Exception):
+    pass
+
+
+class NotSettledError(MeasureError):
+    pass
+
+
+def progress(message):
+    print(f"measure: {message}", file=sys.stderr, flush=True)
+
+
+def is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def load_table(path, columns=None):
+    """Read an ngspice wrdata table (wr_singlescale, wr_vecnames) into a dict of arrays."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: data file not found")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: data file is empty")
+
+    # Name the columns, accepting v(node) for node
+    names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+             for name in lines[0].split()]
+    if names[0] != "time":
+        raise MeasureError(f"{path}: first column is '{names[0]}', expected 'time' "
+                           "(write with set wr_vecnames)")
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise MeasureError(f"{path}: repeated columns {', '.join(repeated)} "
+                           "(write with set wr_singlescale)")
+    if columns is not None:
+        missing = [name for name in columns if name not in names]
+        if missing:
+            raise MeasureError(f"{path}: missing columns {', '.join(missing)} "
+                               f"(has {', '.join(names)})")
+
+    # Parse the rows
+    rows = [line.split() for line in lines[1:]]
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: table is short, {len(rows)} data rows")
+    for number, fields in enumerate(rows, start=2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}: line {number} has {len(fields)} fields, "
+                               f"expected {len(names)}")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        number, field = next((number, field) for number, fields in enumerate(rows, start=2)
+                             for field in fields if not is_number(field))
+        raise MeasureError(f"{path}: line {number} holds '{field}', not a number") from None
+    if not np.all(np.isfinite(data)):
+        number = int(np.argwhere(~np.isfinite(data))[0][0]) + 2
+        raise MeasureError(f"{path}: line {number} holds a value that is not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        number = int(np.argmax(np.diff(data[:, 0]) < 0)) + 3
+        raise MeasureError(f"{path}: time runs backwards at line {number}")
+
+    wanted = names if columns is None else columns
+    return {name: data[:, names.index(name)] for name in wanted}
+
+
+def window_mask(time, t0, t1):
+    if not t0 < t1:
+        raise MeasureError(f"window {t0:g} to {t1:g} s is empty")
+
+    # Allow for rounding of the window ends given in ns
+    slack = 1e-9 * (time[-1] - time[0])
+    if t0 < time[0] - slack or t1 > time[-1] + slack:
+        raise MeasureError(f"window {t0:g} to {t1:g} s lies outside the record "
+                           f"({time[0]:g} to {time[-1]:g} s)")
+    mask = (time >= t0) & (time <= t1)
+    if mask.sum() < 2:
+        raise MeasureError(f"window {t0:g} to {t1:g} s holds fewer than 2 samples")
+    return mask
+
+
+def rising_crossings(time, signal, t0, t1, hysteresis=HYSTERESIS):
+    """Interpolated times at which the signal rises through zero within [t0, t1].
+
+    A crossing counts only once the signal has gone below -h and then above +h,
+    where h is the hysteresis fraction of the peak in the window, so that noise
+    near zero adds no crossings.
+    """
+    mask = window_mask(time, t0, t1)
+    t = time[mask]
+    s = signal[mask]
+    band = hysteresis * 0.5 * (s.max() - s.min())
+
+    # Find the zero crossings
+    zero = np.flatnonzero((s[:-1] < 0) & (s[1:] >= 0))
+    if zero.size == 0 or band <= 0:
+        return np.array([])
+
+    # Keep those armed by a swing below -h and completed above +h
+    state = np.where(s > band, 1, np.where(s < -band, -1, 0))
+    outside = np.flatnonzero(state)
+    last_outside = np.searchsorted(outside, np.arange(s.size), "right") - 1
+    filled = np.where(last_outside >= 0, state[outside[np.maximum(last_outside, 0)]], 0)
+    completed = np.flatnonzero((filled[:-1] == -1) & (filled[1:] == 1)) + 1
+    last = np.searchsorted(zero, completed, "left") - 1
+    chosen = zero[last[last >= 0]]
+
+    # Interpolate each crossing
+    fraction = -s[chosen] / (s[chosen + 1] - s[chosen])
+    return t[chosen] + fraction * (t[chosen + 1] - t[chosen])
+
+
+def frequency(time, signal, t0, t1, min_periods=MIN_PERIODS):
+    """Frequency in Hz from the rising zero crossings in [t0, t1]."""
+    crossings = rising_crossings(time, signal, t0, t1)
+    periods = crossings.size - 1
+    if periods < min_periods:
+        raise MeasureError(f"{max(periods, 0)} periods in the window {t0:g} to {t1:g} s, "
+                           f"at least {min_periods} needed")
+    return periods / (crossings[-1] - crossings[0])
+
+
+def peak_amplitude(time, signal, t0, t1):
+    """Differential peak amplitude, half of max minus min over [t0, t1]."""
+    s = signal[window_mask(time, t0, t1)]
+    return 0.5 * (s.max() - s.min())
+
+
+def envelope(time, signal, start, period):
+    """Peak amplitude in consecutive one-period blocks from start to the end of the record.
+
+    Returns the block start times and half of max minus min in each block. Any
+    block of one full period holds both extremes of a steady sine, whatever its
+    phase. A partial last block is dropped.
+    """
+    if period <= 0:
+        raise MeasureError(f"period {period:g} s is not positive")
+    count = int(np.floor((time[-1] - start) / period))
+    if start < time[0] or count < 1:
+        raise MeasureError(f"no full period between {start:g} s and the end of the record")
+    starts = start + period * np.arange(count)
+    edges = np.searchsorted(time, np.append(starts, starts[-1] + period), "left")
+    if np.any(np.diff(edges) < 2):
+        raise MeasureError("record is sampled too coarsely for one value a period")
+    highs = np.maximum.reduceat(signal, edges[:-1])
+    lows = np.minimum.reduceat(signal, edges[:-1])
+
+    # Trim reduceat's open last block back to one period
+    final = slice(edges[-2], edges[-1])
+    highs[-1] = signal[final].max()
+    lows[-1] = signal[final].min()
+    return starts, 0.5 * (highs - lows)
+
+
+def settle_time(time, signal, enable, period, low=SETTLE_LOW_V, high=SETTLE_HIGH_V):
+    """Time from enable until the per-period amplitude stays within [low, high].
+
+    Raises NotSettledError when the last full period of the record is outside
+    the band, because no finite figure would be honest there.
+    """
+    starts, amplitude = envelope(time, signal, enable, period)
+    outside = np.flatnonzero((amplitude < low) | (amplitude > high))
+    if outside.size and outside[-1] == amplitude.size - 1:
+        raise NotSettledError(f"amplitude {amplitude[-1]:.3f} V in the last period is "
+                              f"outside {low:g} to {high:g} V, never settles")
+    if outside.size == 0:
+        return 0.0
+    return starts[outside[-1]] + period - enable
+
+
+def wrap_degrees(angle):
+    """Wrap an angle in degrees to (-180, 180]."""
+    return 180.0 - np.mod(180.0 - np.asarray(angle, dtype=float), 360.0)
+
+
+def iq_lag(time, i_signal, q_signal, t0, t1):
+    """Mean phase in degrees by which Q lags I, from rising crossings in [t0, t1].
+
+    Each I crossing is paired with the next Q crossing. The per-cycle lags are
+    averaged on the circle, so that lags either side of the wrap do not cancel.
+    """
+    f = frequency(time, i_signal, t0, t1)
+    i_crossings = rising_crossings(time, i_signal, t0, t1)
+    q_crossings = rising_crossings(time, q_signal, t0, time[-1])
+    following = np.searchsorted(q_crossings, i_crossings, "right")
+    paired = following < q_crossings.size
+    if paired.sum() < MIN_PERIODS:
+        raise MeasureError(f"{paired.sum()} I crossings have a following Q crossing, "
+                           f"at least {MIN_PERIODS} needed")
+    delay = q_crossings[following[paired]] - i_crossings[paired]
+    if np.any(delay * f > 1.5):
+        raise MeasureError("Q misses crossings within the window")
+    lag = np.radians(360.0 * f * delay)
+    return float(wrap_degrees(np.degrees(np.angle(np.mean(np.exp(1j * lag))))))
+
+
+def iq_error(lag):
+    """Quadrature error in degrees."""
+    return abs(lag - 90.0)
+
+
+def lowest_code_reaching(amplitudes, threshold=CODE_THRESHOLD_V):
+    """Lowest code whose amplitude reaches the threshold, or None."""
+    reaching = [code for code, amplitude in amplitudes.items() if amplitude >= threshold]
+    return min(reaching) if reaching else None
+
+
+def held_code_error(held, amplitudes, threshold=CODE_THRESHOLD_V):
+    """Held code less the lowest code reaching the threshold, in LSB.
+
+    amplitudes maps each code from held-2 to held+1 (those within 0 to 31) to
+    its amplitude. The result is +2 when even held-2 reaches the threshold and
+    -2 when not even held+1 does.
+    """
+    expected = {code for code in range(held - 2, held + 2) if 0 <= code <= 31}
+    if set(amplitudes) != expected:
+        raise MeasureError(f"amplitudes are for codes {sorted(amplitudes)}, "
+                           f"expected {sorted(expected)}")
+    lowest = lowest_code_reaching(amplitudes, threshold)
+    if lowest is None:
+        return -2
+    return held - lowest
+
+
+def vce_peak(table, pairs=VCE_PAIRS, t0=None, t1=None):
+    """Peak collector-emitter voltage over time and over (collector, emitter) pairs."""
+    time = table["time"]
+    mask = np.ones(time.size, bool) if t0 is None else window_mask(
+        time, t0, time[-1] if t1 is None else t1)
+    return max(float(np.max(table[c][mask] - table[e][mask])) for c, e in pairs)
+
+
+def supply_current_ma(time, idd, t0, t1):
+    """Time-weighted mean of the supply current over [t0, t1], in mA."""
+    mask = window_mask(time, t0, t1)
+    t = time[mask]
+    i = idd[mask]
+    return 1e3 * np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)) / (t[-1] - t[0])
+
+
+def code_from_bits(table, bits=("b0", "b1", "b2", "b3", "b4")):
+    """Code read from the DAC bits at the end of the record, threshold half the en high level."""
+    half = 0.5 * float(np.max(table["en"]))
+    return sum(1 << k for k, name in enumerate(bits) if table[name][-1] > half)
+
+
+def system_figures(table, enable, t0, t1):
+    time = table["time"]
+    i_tank = table["ip"] - table["in"]
+    q_tank = table["qp"] - table["qn"]
+    i_out = table["oip"] - table["oin"]
+    q_out = table["oqp"] - table["oqn"]
+
+    # Measure the steady figures
+    f = frequency(time, i_out, t0, t1)
+    lag = iq_lag(time, i_out, q_out, t0, t1)
+    figures = [
+        ("amp_v", peak_amplitude(time, i_tank, t0, t1)),
+        ("amp_v", peak_amplitude(time, q_tank, t0, t1)),
+        ("idd_ma", supply_current_ma(time, table["idd"], t0, t1)),
+        ("lag_deg", lag),
+        ("iq_error_deg", iq_error(lag)),
+        ("vce_peak_v", vce_peak(table, t0=enable)),
+        ("f_ghz", f * 1e-9),
+        ("code", code_from_bits(table)),
+    ]
+
+    # Time the later of the two tanks, and print a failed figure where one never settles
+    try:
+        settle = max(settle_time(time, i_tank, enable, 1.0 / f),
+                     settle_time(time, q_tank, enable, 1.0 / f))
+    except NotSettledError as error:
+        progress(f"settle time failed: {error}")
+        return [("settle_ns", None)] + figures
+    return [("settle_ns", settle * 1e9)] + figures
+
+
+def iq_figures(table, t0, t1):
+    lag = iq_lag(table["time"], table["oip"] - table["oin"], table["oqp"] - table["oqn"], t0, t1)
+    return [("iq_error_deg", iq_error(lag)), ("lag_deg", lag)]
+
+
+def tune_figures(table, windows):
+    """Frequency and both tank amplitudes in each window, then the band's ends."""
+    time = table["time"]
+    figures, frequencies = [], []
+    for t0, t1 in windows:
+        f = frequency(time, table["oip"] - table["oin"], t0, t1) * 1e-9
+        frequencies.append(f)
+        figures += [
+            ("f_ghz", f),
+            ("amp_v", peak_amplitude(time, table["ip"] - table["in"], t0, t1)),
+            ("amp_v", peak_amplitude(time, table["qp"] - table["qn"], t0, t1)),
+        ]
+    return figures + [("f_min_ghz", min(frequencies)), ("f_max_ghz", max(frequencies))]
+
+
+def format_figure(name, value):
+    if value is None:
+        return f"{name} = failed"
+    if isinstance(value, (int, np.integer)):
+        return f"{name} = {int(value)}"
+    return f"{name} = {value:.6g}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m qvco.measure")
+    commands = parser.add_subparsers(dest="command", required=True)
+    system = commands.add_parser("system", help="whole-circuit figures")
+    system.add_argument("datafile")
+    system.add_argument("--enable-ns", type=float, required=True)
+    system.add_argument("--window-ns", type=float, nargs=2, required=True, metavar=("T0", "T1"))
+    for name, text in (("iq", "I/Q lag and error"), ("tune", "frequency and amplitude")):
+        command = commands.add_parser(name, help=text)
+        command.add_argument("datafile")
+        command.add_argument("--window-ns", type=float, nargs=2, required=True, action="append",
+                             metavar=("T0", "T1"))
+    args = parser.parse_args(argv)
+    windows = [(1e-9 * t0, 1e-9 * t1) for t0, t1 in (
+        args.window_ns if args.command == "tune" else [args.window_ns[-1]] if args.command == "iq" else [args.window_ns])]
+    t0, t1 = windows[-1]
+
+    try:
+        # Load the columns that the command needs
+        if args.command == "system":
+            needed = SYSTEM_COLUMNS
+        elif args.command == "iq":
+            needed = ["time", "oip", "oin", "oqp", "oqn"]
+        else:
+            needed = ["time", "ip", "in", "qp", "qn", "oip", "oin"]
+        table = load_table(args.datafile, needed)
+        progress(f"read {args.datafile}, {table['time'].size} rows to "
+                 f"{table['time'][-1] * 1e9:.3g} ns")
+
+        # Measure over the window
+        for start, stop in windows:
+            progress(f"{args.command} window {start * 1e9:g} to {stop * 1e9:g} ns")
+        if args.command == "system":
+            figures = system_figures(table, 1e-9 * args.enable_ns, t0, t1)
+        elif args.command == "iq":
+            figures = iq_figures(table, t0, t1)
+        else:
+            figures = tune_figures(table, windows)
+    except MeasureError as error:
+        print(f"measure: error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(format_figure(name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
