@@ -4,9 +4,13 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all rtl test pytest signoff system clean
+.PHONY: all setup rtl test pytest signoff system clean
 
 all: rtl
+
+# Python packages of the measurements
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
 
 # logic for the cosimulation
 rtl: build/rtl/amp_cal.vvp

@@ -34,7 +34,7 @@ xvi_p vtune i_p vtune vss sg13_lv_nmos w=58u l=0.5u ng=58 ; 0.28 pF of tuning pe
 xvi_n vtune i_n vtune vss sg13_lv_nmos w=58u l=0.5u ng=58
 xkdi i_p i_n cap_cmim w=13u l=13u ; 0.25 pF differential, places the band at 9.3 to 11 GHz at tt
 
-* core Q switching pair, four Nx=1 instances a device for the I/Q mismatch budget
+* core Q switching pair
 xsqp1 q_p bsqp tq_sw vss npn13G2 Nx=1 selft=0
 xsqp2 q_p bsqp tq_sw vss npn13G2 Nx=1 selft=0
 xsqp3 q_p bsqp tq_sw vss npn13G2 Nx=1 selft=0
@@ -78,6 +78,15 @@ xrkip kcip bcip vss rppd w=0.5u l=2u ; 1.2 kohm, phase shift in the 1 to 2 kohm 
 xrkin kcin bcin vss rppd w=0.5u l=2u
 xrkqp kcqp bcqp vss rppd w=0.5u l=2u
 xrkqn kcqn bcqn vss rppd w=0.5u l=2u
+
+* swing clamps
+* Diode-connected HBTs across each tank limit the full-scale start-up swing to about 0.9 V
+* differential, which keeps the switching devices out of deep saturation and the coupling
+* devices far from 1.5 V. At the trimmed 0.4 V they carry under a microampere.
+xclampi1 i_p i_p i_n vss npn13G2 Nx=1 selft=0
+xclampi2 i_n i_n i_p vss npn13G2 Nx=1 selft=0
+xclampq1 q_p q_p q_n vss npn13G2 Nx=1 selft=0
+xclampq2 q_n q_n q_p vss npn13G2 Nx=1 selft=0
 
 * estimated wiring
 xwi_p i_p vss cparasitic c=40f

@@ -24,7 +24,7 @@ First review
      - Crossed coupling alone allows both the Q-lagging and the Q-leading mode, so a seed, a corner or a mismatch sample could come up at -90 degrees.
      - serious
      - The coupling bases are driven through an RC low-pass (1.2 kΩ rppd into the coupling bases) whose lag favours only the Q-lagging mode, and every deck kicks the cores toward the Q-leading mode first.
-     - ``spec:quadrature_typical``, ``spec:quadrature``, ``iq`` over 20 mismatch samples, the planted fault that reverses the sequence
+     - ``spec:quadrature_typical``, ``spec:quadrature``, ``iq`` over 20 mismatch samples, the planted fault that reverses the sequence at the outputs
    * - R3
      - The tank band ignored the offset of the oscillation from the tank resonance, which costs about 2.7 % at either end of the band.
      - serious
@@ -74,7 +74,22 @@ Second review
      - Fix
      - Covered by
    * - S1
-     - SECOND_REVIEW_1
+     - The trim is made with vtune at 0.6 V, but the inductor's parallel resistance grows with frequency squared, so the held amplitude moves when the loop later changes vtune. No bench measured amplitude away from 0.6 V.
      - serious
-     - SECOND_REVIEW_1_FIX
-     - SECOND_REVIEW_1_COVER
+     - The port table asks that vtune be held at 0.6 V until ``done`` rises. The tune bench now reports both tanks' amplitudes at every control point, under a row of 0.3 to 0.5 V at every corner. At tt the amplitude runs from 0.43 V to 0.54 V over 0 to 1.2 V, so the row is not met and stands in the pending list.
+     - ``spec:tune_amplitude``
+   * - S2
+     - Peak collector-emitter voltage was never checked cold with a high tail current (0 °C, 1.32 V, fast MOS, low resistors), where full scale is largest and the swing clamps latest.
+     - serious
+     - Diode-connected HBTs across each tank now clamp the full-scale swing to about 0.9 V differential. The crossing was run once outside CI. With slow HBTs the peak is 1.32 V and every system figure is met. With fast HBTs ngspice stopped at 12.5 ns with a timestep failure, so that case stands in the pending list.
+     - ``system.vce_peak_v`` at every corner, the crossing run in the design notes
+   * - S3
+     - An enable raised before nbias has settled runs the search on collapsed tails, so every trial reads low and code 31 is held for good.
+     - serious
+     - The port table asks for 1 µs from valid vdd and vref to ``en``. A power-up run of the bias block at the slow corner settles nbias within 1 % in 0.51 µs. The whole-circuit run from a supply ramp is not built yet and stands in the pending list.
+     - the bias power-up run in the design notes
+   * - S4
+     - No mismatch run covered the detector, replica and comparator that set the held code, so a comparator with a large offset would pass every row.
+     - serious
+     - The detector bench finds the trip amplitude, and a row holds its mean plus and minus three sigma over 20 fixed-seed samples within one LSB of 0.4 V.
+     - ``spec:detector_trip_mismatch``
