@@ -29,8 +29,8 @@ Every bench runs one ngspice thread a simulation. The table gives the CPU time o
    * - iq
      - 30 ns at a fixed code, no logic
      - 70 s
-     - 3 corners and 20 mismatch samples at tt
-     - 26.8 min
+     - 20 mismatch samples at tt
+     - 23.3 min
    * - detector
      - 62 ns, detector and comparator with a searched amplitude
      - 34 s
@@ -42,6 +42,8 @@ Every bench runs one ngspice thread a simulation. The table gives the CPU time o
      - 3 corners
      - 1.2 min
 
-The sum is about 101 CPU-minutes, against the budget of 180 CPU-minutes for the whole CI. The longest single run is the code bench, so on 8 cores the simulations take about as long as one code run at the slowest corner. The wall time of the whole CI is recorded below once it has run.
+The sum is about 97 CPU-minutes, against the budget of 180 CPU-minutes for the whole CI. The longest single run is the code bench, which runs its six simulations one after another.
 
-The whole-circuit transient costs about 2.3 s of CPU for each simulated nanosecond, with 2 ps steps and trapezoidal integration. Most of it is spent evaluating the PSP MOS models of the tail DAC, the interface cells and the comparator, which together outnumber the HBTs.
+One whole run of ``.ci/run`` on a clean clone, on the same 8-core machine, took 964 s of wall time: the sign-off's spec check took 729 s and its fault check 227 s, and the installs and the measurement tests took the rest. On a 2-core machine the same CPU time would take about 50 minutes.
+
+The whole-circuit transient costs about 2.3 s of CPU for each simulated nanosecond, with 2 ps steps and trapezoidal integration. ngspice's own accounting of a 10 ns run puts over 80 % of the time in loading the matrix, that is in evaluating the device models. The core with ideal tails and its buffers runs about 14 times faster, so most of the cost lies in the PSP MOS devices of the tail DAC, the bias, the interface cells and the comparator.

@@ -1,45 +1,45 @@
 Design notes
 ============
 
-Each note records a failure met while the design was built, with its cause and the fix. Figures are from the schematic at the typical corner unless a note says otherwise.
+Each note records a failure met while the design was built, with its cause and the fix. Every figure comes from the schematic, at the typical corner unless a note says otherwise. Each note names its run: a bench of ``signoff/qvco.toml`` run with ``signoff sim``, or a development deck that is not kept in the repository, such as the core with ideal tail currents and its buffers (the core deck below).
 
 Quadrature core
 ---------------
 
-**Coupling lag too small, both sequences stable.** With the coupling bases driven through 135 Ω or less, a kick toward the Q-leading mode locked the cores at -90 degrees, 10.24 GHz, and with 0.3 to 0.65 kΩ the cores settled in a lopsided state (0.47 V and 0.60 V, 78 degrees). The lag of the coupling path was too small to leave only one sequence able to start. Fix: 1.2 kΩ of rppd in series with each coupling base. Runs from 0.9 kΩ to 2.2 kΩ all locked at +90.00 degrees from the same wrong-mode kick, so the value sits in the middle of that window.
+**Coupling lag too small, both sequences stable.** In 20 ns runs of the core deck, with the coupling bases driven through 135 Ω or less, a kick toward the Q-leading mode locked the cores at -90 degrees, 10.24 GHz, and with 0.3 to 0.65 kΩ the cores settled in a lopsided state (0.47 V and 0.60 V, 78 degrees). The lag of the coupling path was too small to leave only one sequence able to start. Fix: 1.2 kΩ of rppd in series with each coupling base. Runs from 0.9 kΩ to 2.2 kΩ all locked at +90.00 degrees from the same wrong-mode kick, so the value sits in the middle of that window.
 
-**First tank band too high and too wide.** The first varactor (60 µm per node) with 0.15 pF of differential cmim tuned 10.3 to 13.0 GHz once the buffers loaded the tank. Fix: 58 µm of varactor and 0.25 pF of differential cmim. The tune bench gives 9.31 to 10.89 GHz at tt, 9.10 to 10.45 GHz at the slow corner and 9.55 to 11.31 GHz at the fast corner.
+**First tank band too high and too wide.** In the core deck, the first varactor (60 µm per node) with 0.15 pF of differential cmim tuned 10.3 to 13.0 GHz once the buffers loaded the tank. Fix: 58 µm of varactor and 0.25 pF of differential cmim. The tune bench gives 9.31 to 10.89 GHz at tt, 9.10 to 10.45 GHz at the slow corner and 9.55 to 11.31 GHz at the fast corner.
 
-**Full-scale swing far above the plan.** At code 31 the tank swung 1.1 V differential peak at tt and 1.3 V at 0 °C, 1.32 V with fast MOS, against the 0.8 V that the plan's clamp at 0.4 V single-ended implies. The base-collector junctions conduct later than assumed, because the bases sit only 40 mV below the collectors. The coupling devices then peaked at 1.28 V (tt) and 1.46 V (0 °C, 1.32 V, fast MOS), and the switching devices ran in deep saturation, with the base-collector junction forward biased by 0.8 V. Fix: a diode-connected Nx=1 npn13G2 each way across each tank. They limit the full-scale swing to 0.88 V at tt and 0.90 V at the fast corner, and carry under a microampere at the trimmed amplitude. The system bench then gives a peak collector-emitter voltage of 1.21 V at tt, 1.13 V slow and 1.20 V fast, and 1.32 V at 0 °C, 1.32 V, fast MOS, low resistors and slow HBTs, a crossing run once outside CI in which every system figure was met (amplitude 0.48 V, code 12, lag 90.02 degrees).
+**Full-scale swing far above the plan.** In the core deck at full-scale currents, the tank swung 1.1 V differential peak at tt and 1.3 V at 0 °C, 1.32 V with fast MOS, against the 0.8 V that the plan's clamp at 0.4 V single-ended implies. The base-collector junctions conduct later than assumed, because the bases sit only 40 mV below the collectors. The coupling devices then peaked at 1.28 V (tt) and 1.46 V (0 °C, 1.32 V, fast MOS), and the switching devices ran in deep saturation, with the base-collector junction forward biased by 0.8 V. Fix: a diode-connected Nx=1 npn13G2 each way across each tank. They limit the full-scale swing to 0.88 V at tt and 0.90 V at the fast corner, and carry under a microampere at the trimmed amplitude. The system bench then gives a peak collector-emitter voltage of 1.21 V at tt, 1.13 V slow and 1.20 V fast, and 1.32 V at 0 °C, 1.32 V, fast MOS, low resistors and slow HBTs, a crossing run once outside CI in which every system figure was met (amplitude 0.48 V, code 12, lag 90.02 degrees).
 
-**Full scale 3.2 times the need.** The tank's parallel resistance came out near 460 Ω, higher than the plan's 350 Ω, so 0.4 V needed only about 1.4 mA of switching current and code 31 gave 3.2 times that. Fix: the DAC unit was cut to 0.78 of the first cut (113 µA a switching LSB, 57 µA a coupling LSB), which restores the full-scale ratio of 2.5 and moves the typical held code from 11 to 14, where one LSB moves the amplitude by 8 %.
+**Full scale 3.2 times the need.** In the first system bench run the tank's parallel resistance came out near 460 Ω, higher than the plan's 350 Ω, so 0.4 V needed only about 1.4 mA of switching current and code 31 gave 3.2 times that. Fix: the DAC unit was cut to 0.78 of the first cut (113 µA a switching LSB, 57 µA a coupling LSB), which restores the full-scale ratio of 2.5 and moves the typical held code from 11 to 14, where one LSB moves the amplitude by 8 %.
 
-**Detector reads low on the real tank.** On its bench, with a pure differential sine, the detector trips at 0.400 V. In the whole circuit the single-ended peaks above the mean are only 0.73 of half the differential amplitude at the slow corner, because the tank's common mode carries a strong second harmonic (0.12 to 0.15 V peak to peak). The followers see the single-ended peak, so the in-circuit trip is near 0.43 V at tt, near 0.48 V at the slow corner and near 0.40 V at the fast corner. The held code is then 1 LSB high at tt and 2 LSB high at the slow corner, which misses the held-code row there. The common mode is largest where the varactor sits on the steep part of its curve (vdd 1.08 V, vtune 0.6 V). This is open: the fix needs a detector that rejects the common mode, or taps set from the real tank waveform at each corner.
+**Detector reads low on the real tank.** On the detector bench, with a pure differential sine, the detector trips at 0.400 V. In a system deck run at the slow corner with the detector nodes saved, the single-ended peaks above the mean are only 0.73 of half the differential amplitude at the slow corner, because the tank's common mode carries a strong second harmonic (0.12 to 0.15 V peak to peak). The followers see the single-ended peak, so the in-circuit trip is near 0.43 V at tt, near 0.48 V at the slow corner and near 0.40 V at the fast corner. The held code is then 1 LSB high at tt and 2 LSB high at the slow corner, which misses the held-code row there. The common mode is largest where the varactor sits on the steep part of its curve (vdd 1.08 V, vtune 0.6 V). This is open: the fix needs a detector that rejects the common mode, or taps set from the real tank waveform at each corner.
 
 **Amplitude moves with the control voltage.** With the code held from the trim at 0.6 V, the amplitude runs from 0.43 V to 0.53 V over vtune 0 to 1.2 V at tt and up to 0.63 V at the slow corner, because the inductor's parallel resistance grows with frequency squared. The port table asks that vtune be held at 0.6 V until ``done`` rises, and the tune bench reports both tanks at every point. The row of 0.3 to 0.5 V at every point is not met.
 
 Simulation
 ----------
 
-**Timestep collapse at full scale.** With gear integration and the tank noise sources in 10 ps steps, ngspice stopped with "timestep too small" in a switching HBT between 9 and 21 ns, while the core ran at full scale in deep saturation. Trapezoidal integration alone did not cure it. Three changes together did: the swing clamps above, noise held in 50 ps steps (fewer breakpoints, with the rms raised for the hold's loss at 10 GHz), and trapezoidal integration at reltol=1e-3. Trapezoidal integration at 1e-3 gave the same frequency as gear at 1e-4 (9.5297 GHz on the core bench) and adds no numerical damping to the tank, and it halves the run time. The margin is thin. The same failure still appeared at 0 °C, 1.32 V, fast MOS, low resistors and fast HBTs, and in the circuit with the coupling into core Q reversed, so a change in the core must be followed by runs at all three corners.
+**Timestep collapse at full scale.** In the system, tune and code benches, with gear integration and the tank noise sources in 10 ps steps, ngspice stopped with "timestep too small" in a switching HBT between 9 and 21 ns, while the core ran at full scale in deep saturation. Trapezoidal integration alone did not cure it. Three changes together did: the swing clamps above, noise held in 50 ps steps (fewer breakpoints, with the rms raised for the hold's loss at 10 GHz), and trapezoidal integration at reltol=1e-3. Trapezoidal integration at 1e-3 gave the same frequency as gear at 1e-4 (9.5297 GHz in the core deck) and adds no numerical damping to the tank, and it halves the run time. The margin is thin. The same failure still appeared at 0 °C, 1.32 V, fast MOS, low resistors and fast HBTs, and in the circuit with the coupling into core Q reversed, so a change in the core must be followed by runs at all three corners.
 
 **First planted fault crashed.** The first fault reversed the coupling into core Q. The cores then start in the other sequence, and ngspice stopped at 17.5 ns with the same timestep failure, which the fault check cannot count as a catch. The planted fault now swaps the Q buffer's outputs, a wiring slip that reverses the sequence at the outputs while the cores run as in the nominal circuit.
 
 Tail DAC and bias
 -----------------
 
-**Trial steps kicked nbias.** The first DAC sizing (L = 0.5 µm at W/L 24, 15 pF of reservoir) moved nbias by 3.1 % when a trial switched units, because each switched unit moves its drain between ground and the tail and couples that charge onto the shared gates. Fix: L = 0.3 µm at W/L 13 and a 59 pF reservoir, which hold the step to 0.41 % at tt and 0.70 % at the fast corner.
+**Trial steps kicked nbias.** In the dac bench, the first DAC sizing (L = 0.5 µm at W/L 24, 15 pF of reservoir) moved nbias by 3.1 % when a trial switched units, because each switched unit moves its drain between ground and the tail and couples that charge onto the shared gates. Fix: L = 0.3 µm at W/L 13 and a 59 pF reservoir, which hold the step to 0.41 % at tt and 0.70 % at the fast corner.
 
 **Settling hidden by the wrong reference.** The first DAC bench took the current 5 ns after a step as its final value and showed 2 ns of settling. The nbias disturbance recovers with C/gm of about 50 ns, so the bench now measures against each code's static current. A step that turns units off is still 1.2 to 2.1 % low after one 5 ns trial, about 0.3 LSB of amplitude.
 
-**Power-up time.** A power-up of the bias block at the slow corner, with vdd and vref ramped together in 10 ns, brings nbias within 1 % of its final value 0.51 µs after the supply is valid (0.41 µs at tt). The 59 pF reservoir sets this, about 60 ns for each of its eight plates. The port table therefore asks for 1 µs between valid supplies and ``en``.
+**Power-up time.** A development deck of the bias block at the slow corner, with vdd and vref ramped together in 10 ns, brings nbias within 1 % of its final value 0.51 µs after the supply is valid (0.41 µs at tt). The 59 pF reservoir sets this, about 60 ns for each of its eight plates. The port table therefore asks for 1 µs between valid supplies and ``en``.
 
 **Mirror length mismatch.** A bias mirror left at L = 0.5 µm, after the DAC moved to L = 0.3 µm, tripled the detector bias current and pulled vbase down by more than 100 mV. Fix: the mirror takes the DAC's channel length.
 
 Logic and cosimulation
 ----------------------
 
-**Unknown outputs before the first clock.** Icarus raises no falling edge for an ``en`` that is low from time zero, so the registers stayed unknown until the first clock edge and the DAC read code 0 for 5 ns. Fix: the outputs are also forced from ``en`` directly, so they are known whenever ``en`` is low.
+**Unknown outputs before the first clock.** In a development deck that ran amp_cal through d_cosim against a stand-in comparator, Icarus raises no falling edge for an ``en`` that is low from time zero, so the registers stayed unknown until the first clock edge and the DAC read code 0 for 5 ns. Fix: the outputs are also forced from ``en`` directly, so they are known whenever ``en`` is low.
 
 **Double clock edges.** An adc_bridge with separate low and high thresholds passes an unknown state between them, and Verilog counts 0, x, 1 on the clock as two rising edges. Fix: both thresholds at vdd/2.
 
@@ -50,12 +50,12 @@ Logic and cosimulation
 Detector and comparator
 -----------------------
 
-**Drains pulled negative.** With a 1 µm-long input pair, the charge split of the kit's MOS model pulled the floating drains to -0.6 V at evaluation and cost about 0.3 ns. A wider, shorter pair halved the channel charge.
+**Drains pulled negative.** In development decks of the comparator, with a 1 µm-long input pair, the charge split of the kit's MOS model pulled the floating drains to -0.6 V at evaluation and cost about 0.3 ns. A wider, shorter pair halved the channel charge.
 
 **Comparator memory.** A NOR SR latch loaded the latch nodes differently with the held state, so decisions near the threshold alternated every cycle. Inverters now buffer the latch nodes into a NAND latch.
 
 **Kickback onto the hold node.** The input pair's channel charge, about 50 fC a cycle, lifted the undriven hold node by 0.2 V. Sampling switches and 150 fF capacitors now isolate the pair, with half-size dummy switches against their own charge, and the switches close only after the reset has discharged the tail and drains.
 
-**Offset set by length mismatch.** The kit draws one length offset for a whole instance, so a single 16-finger input device gave 1.5 mV of offset on its own. The input devices are now four instances a side. The comparator offset sigma is 1.66 mV against the 1 mV that the plan assumed. Referred to the tank it is 1.1 %, and the detector's mismatch row is met.
+**Offset set by length mismatch.** The kit draws one length offset for a whole instance, so a single 16-finger input device gave 1.5 mV of offset on its own. The input devices are now four instances a side. A development deck of the comparator alone gives an offset sigma of 1.66 mV over 20 seeds, against the 1 mV that the plan assumed. Referred to the tank it is 1.1 %, and the detector's mismatch row is met.
 
-**Slew lost to the sampling capacitor.** Connecting the comparator's sampling capacitor to vpk cut the discharge slew to 0.037 V/ns. The detector's own hold capacitor was cut to 31 fF, which restores 0.056 V/ns.
+**Slew lost to the sampling capacitor.** On the detector bench, connecting the comparator's sampling capacitor to vpk cut the discharge slew to 0.037 V/ns. The detector's own hold capacitor was cut to 31 fF, which restores 0.056 V/ns.
