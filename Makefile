@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all setup rtl test pytest signoff system clean
+.PHONY: all setup rtl test pytest signoff system plots clean
 
 all: rtl
 
@@ -34,6 +34,10 @@ signoff: all
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config; \
 	done
+
+# datasheet curves from the last sign-off run
+plots:
+	$(PYTHON) doc/plot_tuning.py build/signoff/qvco doc/tuning.png
 
 clean:
 	rm -rf build

@@ -16,7 +16,7 @@ Quadrature core
 
 **Detector reads low on the real tank.** On the detector bench, with a pure differential sine, the detector trips at 0.400 V. In a system deck run at the slow corner with the detector nodes saved, the single-ended peaks above the mean are only 0.73 of half the differential amplitude at the slow corner, because the tank's common mode carries a strong second harmonic (0.12 to 0.15 V peak to peak). The followers see the single-ended peak, so the in-circuit trip is near 0.43 V at tt, near 0.48 V at the slow corner and near 0.40 V at the fast corner. The held code is then 1 LSB high at tt and 2 LSB high at the slow corner, which misses the held-code row there. The common mode is largest where the varactor sits on the steep part of its curve (vdd 1.08 V, vtune 0.6 V). This is open: the fix needs a detector that rejects the common mode, or taps set from the real tank waveform at each corner.
 
-**Amplitude moves with the control voltage.** With the code held from the trim at 0.6 V, the amplitude runs from 0.43 V to 0.53 V over vtune 0 to 1.2 V at tt and up to 0.63 V at the slow corner, because the inductor's parallel resistance grows with frequency squared. The port table asks that vtune be held at 0.6 V until ``done`` rises, and the tune bench reports both tanks at every point. The row of 0.3 to 0.5 V at every point is not met.
+**Amplitude moves with the control voltage.** In the tune bench, with the code held from the trim at 0.6 V, the amplitude runs from 0.43 V to 0.53 V over vtune 0 to 1.2 V at tt and from 0.49 V to 0.63 V at the slow corner. The inductor's parallel resistance grows with frequency squared, and the varactor's loss and large-signal curve change along the range too. At the slow corner the amplitude is highest at both ends of the range, so the inductor alone does not explain it. The port table asks that vtune be held at 0.6 V until ``done`` rises, and the tune bench reports both tanks at every point. The row of 0.3 to 0.5 V at every point is not met.
 
 Simulation
 ----------

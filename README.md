@@ -43,6 +43,10 @@ Every figure below comes from the schematic (transistor level, with junction are
 | detector trip amplitude | 0.400 V | 0.384 to 0.416 V | detector | schematic |
 | detector trip, mean ± 3 sigma of 20 mismatch samples | 0.382 to 0.421 V | 0.37 to 0.43 V | detector | schematic |
 
+![Frequency and amplitude over the control range at three corners](doc/tuning.png)
+
+The plot shows the tune bench at the three corners (schematic), with the code held from the trim at 0.6 V. It is made by `make plots` from the sign-off run's logs.
+
 The slow corner (ss, 1.08 V, 0 °C, resistors, capacitors and HBTs wcs) and the fast corner (ff, 1.32 V, 85 °C, bcs) run in CI too. There, from the same benches, the system holds 90.15 and 90.01 degrees, 0.493 V and 0.419 V of amplitude and 1.13 V and 1.20 V of peak collector-emitter voltage, and the tune bench covers 9.10 to 10.45 GHz and 9.55 to 11.31 GHz. At the slow corner the held code is 2 LSB above the lowest code reaching 0.4 V, because the detector follows single-ended peaks that the tank's second-harmonic common mode lowers. That row, the amplitude over the control range, and every part of the specification that is not built yet (layout and extraction, the Python model and phase-noise estimate, the logic testbench, the OpenROAD flow and the datasheet) stand in `signoff/pending` with their reasons.
 
 ## Ports
@@ -85,6 +89,6 @@ make test
 | qvco/ | measurements (Python) |
 | tests/ | pytest cases and planted faults |
 | signoff/ | qvco.toml, the locked limits and the pending list |
-| doc/ | design review, design notes and CPU cost |
+| doc/ | design review, design notes, CPU cost, and the tuning plot with its generator |
 
 The design follows the parallel-coupled quadrature oscillator of T. H. Teo, Y.-Z. Xiong, J. S. Fu and E. L. Tan, "LC oscillator design at 10-GHz using substrate capacitance with scalable varactor parameters extraction technique" (Section II).
