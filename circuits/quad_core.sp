@@ -82,7 +82,7 @@ xrkqn kcqn bcqn vss rppd w=0.5u l=2u
 * swing clamps
 * Diode-connected HBTs across each tank limit the full-scale start-up swing to about 0.9 V
 * differential, which keeps the switching devices out of deep saturation and the coupling
-* devices far from 1.5 V. At the trimmed 0.4 V they carry under a microampere.
+* devices far from 1.5 V. Adding them moved the trimmed amplitude at tt from 0.453 V to 0.447 V.
 xclampi1 i_p i_p i_n vss npn13G2 Nx=1 selft=0
 xclampi2 i_n i_n i_p vss npn13G2 Nx=1 selft=0
 xclampq1 q_p q_p q_n vss npn13G2 Nx=1 selft=0

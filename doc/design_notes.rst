@@ -10,7 +10,7 @@ Quadrature core
 
 **First tank band too high and too wide.** In the core deck, the first varactor (60 µm per node) with 0.15 pF of differential cmim tuned 10.3 to 13.0 GHz once the buffers loaded the tank. Fix: 58 µm of varactor and 0.25 pF of differential cmim. The tune bench gives 9.31 to 10.89 GHz at tt, 9.10 to 10.45 GHz at the slow corner and 9.55 to 11.31 GHz at the fast corner.
 
-**Full-scale swing far above the plan.** In the core deck at full-scale currents, the tank swung 1.1 V differential peak at tt and 1.3 V at 0 °C, 1.32 V with fast MOS, against the 0.8 V that the plan's clamp at 0.4 V single-ended implies. The base-collector junctions conduct later than assumed, because the bases sit only 40 mV below the collectors. The coupling devices then peaked at 1.28 V (tt) and 1.46 V (0 °C, 1.32 V, fast MOS), and the switching devices ran in deep saturation, with the base-collector junction forward biased by 0.8 V. Fix: a diode-connected Nx=1 npn13G2 each way across each tank. They limit the full-scale swing to 0.88 V at tt and 0.90 V at the fast corner, and carry under a microampere at the trimmed amplitude. The system bench then gives a peak collector-emitter voltage of 1.21 V at tt, 1.13 V slow and 1.20 V fast, and 1.32 V at 0 °C, 1.32 V, fast MOS, low resistors and slow HBTs, a crossing run once outside CI in which every system figure was met (amplitude 0.48 V, code 12, lag 90.02 degrees).
+**Full-scale swing far above the plan.** In the core deck at full-scale currents, the tank swung 1.1 V differential peak at tt and 1.3 V at 0 °C, 1.32 V with fast MOS, against the 0.8 V that the plan's clamp at 0.4 V single-ended implies. The base-collector junctions conduct later than assumed, because the bases sit only 40 mV below the collectors. The coupling devices then peaked at 1.28 V (tt) and 1.46 V (0 °C, 1.32 V, fast MOS), and the switching devices ran in deep saturation, with the base-collector junction forward biased by 0.8 V. Fix: a diode-connected Nx=1 npn13G2 each way across each tank. They limit the full-scale swing to 0.88 V at tt and 0.90 V at the fast corner. In the system bench at tt the held code stayed at 14 and the trimmed amplitude moved from 0.453 V to 0.447 V when they were added, so they take little from the tank at the operating point. The system bench then gives a peak collector-emitter voltage of 1.21 V at tt, 1.13 V slow and 1.20 V fast, and 1.32 V at 0 °C, 1.32 V, fast MOS, low resistors and slow HBTs, a crossing run once outside CI in which every system figure was met (amplitude 0.48 V, code 12, lag 90.02 degrees).
 
 **Full scale 3.2 times the need.** In the first system bench run the tank's parallel resistance came out near 460 Ω, higher than the plan's 350 Ω, so 0.4 V needed only about 1.4 mA of switching current and code 31 gave 3.2 times that. Fix: the DAC unit was cut to 0.78 of the first cut (113 µA a switching LSB, 57 µA a coupling LSB), which restores the full-scale ratio of 2.5 and moves the typical held code from 11 to 14, where one LSB moves the amplitude by 8 %.
 
