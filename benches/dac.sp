@@ -1,6 +1,7 @@
 * tail DAC step testbench
 
 .include ../circuits/bias.sp
+.include ../circuits/bit_drivers.sp
 .include ../circuits/tail_dac.sp
 .option method=gear reltol=1e-4
 
@@ -33,11 +34,7 @@ rcode3 c3_source c3 50
 rcode2 c2_source c2 50
 rcode1 c1_source c1 50
 rcode0 c0_source c0 50
-xand4 b4 c4 enable vdd 0 sg13g2_and2_1
-xand3 b3 c3 enable vdd 0 sg13g2_and2_1
-xand2 b2 c2 enable vdd 0 sg13g2_and2_1
-xand1 b1 c1 enable vdd 0 sg13g2_and2_1
-xand0 b0 c0 enable vdd 0 sg13g2_and2_1
+xbits c0 c1 c2 c3 c4 enable b0 b1 b2 b3 b4 vdd 0 bit_drivers
 
 * core emitters
 * Each tail feeds a pair of four Nx=1 devices whose bases hang on vbase through 2 kohm,

@@ -1,6 +1,7 @@
 * thuja-qvco top level
 .include tank_inductor.sp
 .include quad_core.sp
+.include bit_drivers.sp
 .include tail_dac.sp
 .include bias.sp
 .include peak_detector.sp
@@ -14,11 +15,7 @@
 * interface cells
 xclk clk_buf clk vdd vss sg13g2_buf_2
 xen en_buf en vdd vss sg13g2_buf_2
-xgate0 b0 code0 en_buf vdd vss sg13g2_and2_1
-xgate1 b1 code1 en_buf vdd vss sg13g2_and2_1
-xgate2 b2 code2 en_buf vdd vss sg13g2_and2_1
-xgate3 b3 code3 en_buf vdd vss sg13g2_and2_1
-xgate4 b4 code4 en_buf vdd vss sg13g2_and2_1
+xbits code0 code1 code2 code3 code4 en_buf b0 b1 b2 b3 b4 vdd vss bit_drivers
 
 * bias and tail current
 xbias vdd vss vref nbias nbias_d nbias_b vbase bias
@@ -42,10 +39,10 @@ xbufq q_p q_n q_outp q_outn nbias_b vdd vss cml_buffer
 xwclk clk_buf vss cparasitic c=20f
 xwen en_buf vss cparasitic c=20f
 xwb0 b0 vss cparasitic c=10f
-xwb1 b1 vss cparasitic c=10f
-xwb2 b2 vss cparasitic c=10f
-xwb3 b3 vss cparasitic c=10f
-xwb4 b4 vss cparasitic c=10f
+xwb1 b1 vss cparasitic c=12f
+xwb2 b2 vss cparasitic c=15f
+xwb3 b3 vss cparasitic c=20f
+xwb4 b4 vss cparasitic c=30f
 xwpk vpk vss cparasitic c=5f
 xwrep vrep vss cparasitic c=5f
 xwcmp cmp vss cparasitic c=5f
