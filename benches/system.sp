@@ -2,7 +2,7 @@
 .include ../circuits/qvco.sp
 .include next_stage.sp
 .include logic.inc
-.param t_enable=5.7n
+.param t_enable=5.7n t_supply=0
 .include sources.inc
 
 * varactor control through 1 kohm
@@ -16,6 +16,7 @@ xdut vdd 0 vref vtune clk en code0 code1 code2 code3 code4 clk_buf en_buf cmp
 .save v(i_p) v(i_n) v(q_p) v(q_n) v(i_outp) v(i_outn) v(q_outp) v(q_outn) v(en) i(vsupply)
 .save v(xdut.ti_sw) v(xdut.ti_cpl) v(xdut.tq_sw) v(xdut.tq_cpl)
 .save v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4)
+.save v(xdut.xbufi.base_p) v(xdut.xbufi.base_n) v(xdut.xbufq.base_p) v(xdut.xbufq.base_n)
 .tran 2p 100n 0 2p
 
 .control
@@ -41,5 +42,9 @@ let b1 = v(xdut.b1)
 let b2 = v(xdut.b2)
 let b3 = v(xdut.b3)
 let b4 = v(xdut.b4)
-wrdata system.dat ip in qp qn oip oin oqp oqn tisw ticpl tqsw tqcpl idd en b0 b1 b2 b3 b4
+let bip = v(xdut.xbufi.base_p)
+let bin = v(xdut.xbufi.base_n)
+let bqp = v(xdut.xbufq.base_p)
+let bqn = v(xdut.xbufq.base_n)
+wrdata system.dat ip in qp qn oip oin oqp oqn tisw ticpl tqsw tqcpl idd en b0 b1 b2 b3 b4 bip bin bqp bqn
 .endc

@@ -15,11 +15,16 @@ HYSTERESIS = 0.1
 SYSTEM_COLUMNS = [
     "time", "ip", "in", "qp", "qn", "oip", "oin", "oqp", "oqn",
     "tisw", "ticpl", "tqsw", "tqcpl", "idd", "en", "b0", "b1", "b2", "b3", "b4",
+    "bip", "bin", "bqp", "bqn",
 ]
+BITS = ("b0", "b1", "b2", "b3", "b4")
+BIT_GROUP_GAP = 1e-9
 VCE_PAIRS = [
     ("ip", "tisw"), ("in", "tisw"), ("ip", "ticpl"), ("in", "ticpl"),
     ("qp", "tqsw"), ("qn", "tqsw"), ("qp", "tqcpl"), ("qn", "tqcpl"),
 ]
+# buffer input bases against the collectors that they pull down
+BUFFER_BC_PAIRS = [("bip", "oin"), ("bin", "oip"), ("bqp", "oqn"), ("bqn", "oqp")]
 
 
 class MeasureError(Exception):
@@ -250,12 +255,77 @@ def held_code_error(held, amplitudes, threshold=CODE_THRESHOLD_V):
     return held - lowest
 
 
-def vce_peak(table, pairs=VCE_PAIRS, t0=None, t1=None):
-    """Peak collector-emitter voltage over time and over (collector, emitter) pairs."""
+def vce_peak(table, pairs=VCE_PAIRS, t0=None):
+    """Peak collector-emitter voltage over time from t0 on and over (collector, emitter) pairs."""
+    return peak_difference(table, pairs, t0)
+
+
+def peak_difference(table, pairs, t0=None):
+    """Peak of first minus second over time from t0 on and over the pairs."""
     time = table["time"]
-    mask = np.ones(time.size, bool) if t0 is None else window_mask(
-        time, t0, time[-1] if t1 is None else t1)
-    return max(float(np.max(table[c][mask] - table[e][mask])) for c, e in pairs)
+    mask = np.ones(time.size, bool) if t0 is None else window_mask(time, t0, time[-1])
+    return max(float(np.max(table[a][mask] - table[b][mask])) for a, b in pairs)
+
+
+def level_crossings(time, signal, level):
+    """Interpolated times and directions (+1 rising, -1 falling) at which the signal crosses level."""
+    above = signal >= level
+    index = np.flatnonzero(above[1:] != above[:-1])
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index]), np.where(above[index + 1], 1, -1)
+
+
+def logic_transitions(time, signal, high, t0):
+    """Mid-swing time and 10 to 90 % edge of every full transition after t0.
+
+    A transition counts only when the signal passes the 10 % and the 90 % level between its
+    neighbouring mid-swing crossings, so glitches that stay inside the swing are left out.
+    """
+    mids, directions = level_crossings(time, signal, 0.5 * high)
+    levels = {level: level_crossings(time, signal, level * high) for level in (0.1, 0.9)}
+    bounds = np.concatenate([[-np.inf], mids, [np.inf]])
+    transitions = []
+    for number, (mid, direction) in enumerate(zip(mids, directions)):
+        if mid <= t0:
+            continue
+        start_level, finish_level = (0.1, 0.9) if direction > 0 else (0.9, 0.1)
+        starts, start_directions = levels[start_level]
+        finishes, finish_directions = levels[finish_level]
+        before = starts[(starts > bounds[number]) & (starts <= mid) & (start_directions == direction)]
+        after = finishes[(finishes >= mid) & (finishes < bounds[number + 2])
+                         & (finish_directions == direction)]
+        if before.size and after.size:
+            transitions.append((mid, after[0] - before[-1]))
+    return transitions
+
+
+def bit_timing(table, enable, bits=BITS, gap=BIT_GROUP_GAP):
+    """Largest skew between bits that switch together, and the slowest 10 to 90 % edge, after enable.
+
+    Transitions of different bits within gap of each other form one code step. Both figures
+    are in seconds.
+    """
+    high = float(np.max(table["en"]))
+    if high <= 0:
+        raise MeasureError("en never rises, so the logic level is unknown")
+    events = sorted((mid, edge, name) for name in bits
+                    for mid, edge in logic_transitions(table["time"], table[name], high, enable))
+    if not events:
+        raise MeasureError("no bit switches after enable")
+
+    # Group the transitions into code steps
+    steps, current = [], [events[0]]
+    for event in events[1:]:
+        if event[0] - current[-1][0] > gap:
+            steps.append(current)
+            current = []
+        current.append(event)
+    steps.append(current)
+    shared = [step for step in steps if len({name for _, _, name in step}) > 1]
+    if not shared:
+        raise MeasureError("no code step switches two bits together")
+    skew = max(max(mid for mid, _, _ in step) - min(mid for mid, _, _ in step) for step in shared)
+    return skew, max(edge for _, edge, _ in events)
 
 
 def supply_current_ma(time, idd, t0, t1):
@@ -266,7 +336,7 @@ def supply_current_ma(time, idd, t0, t1):
     return 1e3 * np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)) / (t[-1] - t[0])
 
 
-def code_from_bits(table, bits=("b0", "b1", "b2", "b3", "b4")):
+def code_from_bits(table, bits=BITS):
     """Code read from the DAC bits at the end of the record, threshold half the en high level."""
     half = 0.5 * float(np.max(table["en"]))
     return sum(1 << k for k, name in enumerate(bits) if table[name][-1] > half)
@@ -292,6 +362,12 @@ def system_figures(table, enable, t0, t1):
         ("f_ghz", f * 1e-9),
         ("code", code_from_bits(table)),
     ]
+    skew, edge = bit_timing(table, enable)
+    figures += [
+        ("bit_skew_ns", skew * 1e9),
+        ("bit_edge_ns", edge * 1e9),
+        ("buffer_vbc_v", peak_difference(table, BUFFER_BC_PAIRS, t0=enable)),
+    ]
 
     # Time the later of the two tanks, and print a failed figure where one never settles
     try:
@@ -306,6 +382,21 @@ def system_figures(table, enable, t0, t1):
 def iq_figures(table, t0, t1):
     lag = iq_lag(table["time"], table["oip"] - table["oin"], table["oqp"] - table["oqn"], t0, t1)
     return [("iq_error_deg", iq_error(lag)), ("lag_deg", lag)]
+
+
+def core_figures(table, t0, t1):
+    """Lag, frequency and amplitudes at the tank nodes."""
+    time = table["time"]
+    i_tank = table["ip"] - table["in"]
+    q_tank = table["qp"] - table["qn"]
+    lag = iq_lag(time, i_tank, q_tank, t0, t1)
+    return [
+        ("lag_deg", lag),
+        ("iq_error_deg", iq_error(lag)),
+        ("f_ghz", frequency(time, i_tank, t0, t1) * 1e-9),
+        ("amp_v", peak_amplitude(time, i_tank, t0, t1)),
+        ("amp_v", peak_amplitude(time, q_tank, t0, t1)),
+    ]
 
 
 def tune_figures(table, windows):
@@ -338,14 +429,16 @@ def main(argv=None):
     system.add_argument("datafile")
     system.add_argument("--enable-ns", type=float, required=True)
     system.add_argument("--window-ns", type=float, nargs=2, required=True, metavar=("T0", "T1"))
-    for name, text in (("iq", "I/Q lag and error"), ("tune", "frequency and amplitude")):
+    for name, text in (("iq", "I/Q lag and error"), ("tune", "frequency and amplitude"),
+                       ("core", "tank lag, frequency and amplitude")):
         command = commands.add_parser(name, help=text)
         command.add_argument("datafile")
         command.add_argument("--window-ns", type=float, nargs=2, required=True, action="append",
                              metavar=("T0", "T1"))
     args = parser.parse_args(argv)
     windows = [(1e-9 * t0, 1e-9 * t1) for t0, t1 in (
-        args.window_ns if args.command == "tune" else [args.window_ns[-1]] if args.command == "iq" else [args.window_ns])]
+        args.window_ns if args.command == "tune" else [args.window_ns] if args.command == "system"
+        else [args.window_ns[-1]])]
     t0, t1 = windows[-1]
 
     try:
@@ -354,6 +447,8 @@ def main(argv=None):
             needed = SYSTEM_COLUMNS
         elif args.command == "iq":
             needed = ["time", "oip", "oin", "oqp", "oqn"]
+        elif args.command == "core":
+            needed = ["time", "ip", "in", "qp", "qn"]
         else:
             needed = ["time", "ip", "in", "qp", "qn", "oip", "oin"]
         table = load_table(args.datafile, needed)
@@ -367,6 +462,8 @@ def main(argv=None):
             figures = system_figures(table, 1e-9 * args.enable_ns, t0, t1)
         elif args.command == "iq":
             figures = iq_figures(table, t0, t1)
+        elif args.command == "core":
+            figures = core_figures(table, t0, t1)
         else:
             figures = tune_figures(table, windows)
     except MeasureError as error:

@@ -71,8 +71,22 @@ def system_columns(end=40e-9, enable=5e-9, steps=((8e-9, 0.7), (20e-9, 0.41)),
         "en": np.where(time > enable, 1.2, 0.0),
     }
     for k in range(5):
-        columns[f"b{k}"] = np.where((time > enable) & bool(code >> k & 1), 1.2, 0.0)
+        columns[f"b{k}"] = bit_waveform(time, [(enable + 0.2e-9, 1)] + (
+            [] if code >> k & 1 else [(enable + 10.2e-9 + 0.01e-9 * k, 0)]))
+    for name, sign in (("bip", 1), ("bin", -1)):
+        columns[name] = 1.15 + sign * 0.45 * 0.5 * i_tank
+    for name, sign in (("bqp", 1), ("bqn", -1)):
+        columns[name] = 1.15 + sign * 0.45 * 0.5 * q_tank
     return columns
+
+
+def bit_waveform(time, steps, high=1.2, edge=0.1e-9):
+    """Logic level with linear edges of the given 0 to 100 % time, centred on each step's time."""
+    level = np.zeros_like(time)
+    for centre, value in steps:
+        ramp = np.clip((time - centre) / edge + 0.5, 0.0, 1.0)
+        level = level + (value * high - level) * ramp
+    return level
 
 
 def run_main(argv, capsys):
@@ -285,6 +299,82 @@ def test_supply_current_is_time_weighted():
     assert measured == pytest.approx(10.0, abs=0.01)
 
 
+def test_peak_difference_in_both_orders():
+    time = np.linspace(0, 10e-9, 1001)
+    bump = np.exp(-((time - 6e-9) / 0.2e-9) ** 2)
+    table = {"time": time, "b0": 1.0 + 0.3 * bump, "c0": np.full_like(time, 0.9),
+             "b1": np.full_like(time, 1.0), "c1": 0.9 - 0.1 * bump}
+    pairs = [("b0", "c0"), ("b1", "c1")]
+    assert measure.peak_difference(table, pairs) == pytest.approx(0.4, abs=1e-6)
+    assert measure.peak_difference(table, pairs[::-1]) == pytest.approx(0.4, abs=1e-6)
+
+
+# Bit timing
+
+def bit_table(steps_by_bit, end=20e-9, edges=None):
+    time = sample_times(end, step=5e-12)
+    table = {"time": time, "en": np.where(time > 1e-9, 1.08, 0.0)}
+    for k in range(5):
+        edge = (edges or {}).get(k, 0.1e-9)
+        table[f"b{k}"] = bit_waveform(time, steps_by_bit.get(k, []), high=1.08, edge=edge)
+    return table
+
+
+@pytest.mark.parametrize("late_bit", [0, 4])
+def test_bit_skew_in_both_orders(late_bit):
+    steps = {k: [(2e-9, 1)] for k in range(5)}
+    steps[late_bit] = [(2.15e-9, 1)]
+    skew, edge = measure.bit_timing(bit_table(steps), 1e-9)
+    assert skew == pytest.approx(0.15e-9, abs=2e-12)
+    assert edge == pytest.approx(0.08e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("slow_bit, direction", [(0, 0), (4, 0), (2, 1)])
+def test_slowest_edge_of_either_direction(slow_bit, direction):
+    steps = {k: [(2e-9, 1), (7e-9, 0)] for k in range(5)}
+    table = bit_table(steps, edges={slow_bit: 0.5e-9})
+    if direction:
+        # Make the slow edge a rising one only
+        table[f"b{slow_bit}"] = np.maximum(table[f"b{slow_bit}"], bit_table(
+            {slow_bit: [(2e-9, 1), (7e-9, 0)]})[f"b{slow_bit}"] * (table["time"] > 5e-9))
+    skew, edge = measure.bit_timing(table, 1e-9)
+    assert edge == pytest.approx(0.4e-9, abs=5e-12)
+    assert skew < 2e-12
+
+
+def test_bit_timing_groups_steps_apart():
+    # Bits 0 and 1 fall 5 ns apart: two steps of one bit each after the shared rise
+    steps = {k: [(2e-9, 1)] for k in range(5)}
+    steps[0].append((7e-9, 0))
+    steps[1].append((12e-9, 0))
+    skew, _ = measure.bit_timing(bit_table(steps), 1e-9)
+    assert skew < 2e-12
+
+
+def test_bit_timing_ignores_glitch_inside_swing():
+    steps = {k: [(2e-9, 1)] for k in range(5)}
+    table = bit_table(steps)
+    dip = np.exp(-((table["time"] - 9e-9) / 0.05e-9) ** 2)
+    table["b3"] = table["b3"] - 0.6 * 1.08 * dip
+    skew, edge = measure.bit_timing(table, 1e-9)
+    assert skew < 2e-12
+    assert edge == pytest.approx(0.08e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no switching", "no bit switches"),
+    ("one bit a step", "no code step"),
+    ("no enable", "en never rises"),
+])
+def test_bit_timing_fails_without_shared_step(case, message):
+    steps = {} if case == "no switching" else {0: [(2e-9, 1)], 1: [(9e-9, 1)]}
+    table = bit_table(steps)
+    if case == "no enable":
+        table["en"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError, match=message):
+        measure.bit_timing(table, 1e-9)
+
+
 @pytest.mark.parametrize("code", [12, 19, 0, 31])
 def test_code_from_bits(code):
     time = np.linspace(0, 1e-9, 11)
@@ -350,7 +440,7 @@ def test_system_command_prints_every_figure(tmp_path, capsys):
     figures = parse_figures(out)
     assert [name for name, _ in figures] == [
         "settle_ns", "amp_v", "amp_v", "idd_ma", "lag_deg", "iq_error_deg",
-        "vce_peak_v", "f_ghz", "code"]
+        "vce_peak_v", "f_ghz", "code", "bit_skew_ns", "bit_edge_ns", "buffer_vbc_v"]
     values = dict(figures)
     assert abs(values["settle_ns"] - 15.0) <= 0.1
     assert figures[1][1] == pytest.approx(0.41, rel=3e-3)
@@ -362,6 +452,12 @@ def test_system_command_prints_every_figure(tmp_path, capsys):
     assert values["f_ghz"] == pytest.approx(10.0, rel=1e-4)
     assert values["code"] == 12
     assert "code = 12" in out
+    assert values["bit_skew_ns"] == pytest.approx(0.04, abs=1e-3)
+    assert values["bit_edge_ns"] == pytest.approx(0.08, abs=1e-3)
+
+    # Add the 0.25 V collector drop to the peak of base and collector swings, 0.7 V from 8 ns
+    swing = abs(0.225 * 0.7 + 0.15 * np.exp(-0.3j))
+    assert values["buffer_vbc_v"] == pytest.approx(0.25 + swing, abs=2e-3)
 
 
 def test_system_command_fails_on_sign_swap(tmp_path, capsys):
@@ -397,6 +493,20 @@ def test_iq_and_tune_commands(tmp_path, capsys):
     assert [name for name, _ in figures] == ["f_ghz", "amp_v", "amp_v"] * 2 + ["f_min_ghz", "f_max_ghz"]
     assert figures[0][1] == pytest.approx(10.0, rel=1e-4)
     assert figures[1][1] == pytest.approx(0.41, rel=3e-3)
+
+
+@pytest.mark.parametrize("lag", [90.0, -90.0, 84.0])
+def test_core_command_reads_the_tanks(tmp_path, capsys, lag):
+    columns = system_columns(lag_deg=lag)
+    columns["oqp"], columns["oqn"] = columns["oip"], columns["oin"]
+    path = write_table(tmp_path / "core.txt", columns)
+    status, out, _ = run_main(["core", path, "--window-ns", 30, 40], capsys)
+    assert status == 0
+    figures = parse_figures(out)
+    assert [name for name, _ in figures] == ["lag_deg", "iq_error_deg", "f_ghz", "amp_v", "amp_v"]
+    assert figures[0][1] == pytest.approx(lag, abs=0.05)
+    assert figures[2][1] == pytest.approx(10.0, rel=1e-4)
+    assert figures[4][1] == pytest.approx(0.41, rel=3e-3)
 
 
 @pytest.mark.parametrize("case", ["missing file", "missing column", "garbled"])
