@@ -2,11 +2,14 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+KLAYOUT ?= klayout
 CONFIGS := $(wildcard signoff/*.toml)
+DRAWN := quad_core tail_dac
 
-.PHONY: all setup rtl test pytest signoff system plots clean
+.PHONY: all setup rtl layout merged test pytest signoff system plots crossings powerup clean
+.SECONDARY:
 
-all: rtl
+all: rtl layout merged
 
 # Python packages of the measurements
 setup:
@@ -18,6 +21,24 @@ rtl: build/rtl/amp_cal.vvp
 build/rtl/amp_cal.vvp: rtl/amp_cal.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# drawn cells, with the kit's PCells
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd output=$@ -r $<
+
+# Magic's extraction has a device for every finger, and the whole-circuit benches simulate
+# the drawn cells with their fingers merged back, which is several times faster
+merged: $(DRAWN:%=build/merged/%.spice)
+
+build/extracted/%.spice: build/layout/%.gds layout/extract.toml circuits/%.sp
+	$(SIGNOFF) extract layout/extract.toml $*
+
+build/merged/%.spice: build/extracted/%.spice layout/merge_fingers.py
+	mkdir -p build/merged
+	$(PYTHON) layout/merge_fingers.py $< $@
 
 # whole oscillator at the typical corner
 system: all
@@ -34,6 +55,13 @@ signoff: all
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config; \
 	done
+
+# runs outside CI, recorded in doc/
+crossings: all
+	$(PYTHON) benches/crossings.py --jobs 5
+
+powerup: all
+	$(SIGNOFF) sim benches/offline.toml powerup --corner slow --out build/powerup | tee build/powerup.log
 
 # datasheet curves from the last sign-off run
 plots:

@@ -1,0 +1,81 @@
+"""Finger merging tests on a small extracted netlist"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
+
+import merge_fingers  # noqa: E402
+from merge_fingers import NetlistError  # noqa: E402
+
+CASE = ROOT / "tests/cases/extracted_fingers.spice"
+
+
+def devices(text):
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("X"):
+            found[fields[0]] = (fields[1:6], dict(field.split("=", 1) for field in fields[6:]))
+    return found
+
+
+def test_parallel_fingers_merge_with_summed_sizes():
+    text, count, dropped = merge_fingers.merge(CASE.read_text())
+    merged = devices(text)
+    print(text)
+    assert count == 4
+    assert dropped == 1
+    terminals, parameters = merged["X0"]
+    assert terminals == ["drain", "nbias", "vss", "vss", "sg13_lv_nmos"]
+    assert float(parameters["w"]) == pytest.approx(4.5e-6)
+    assert parameters["ng"] == "3"
+
+    # The flipped finger adds its source area to the drain side
+    assert float(parameters["ad"]) == pytest.approx(1.5e-12)
+    assert float(parameters["as"]) == pytest.approx(0.9e-12)
+    assert float(parameters["pd"]) == pytest.approx(9e-6)
+
+
+def test_other_lengths_and_devices_stay_apart():
+    text, _, _ = merge_fingers.merge(CASE.read_text())
+    merged = devices(text)
+    assert set(merged) == {"X0", "X3", "X5", "X6", "X8"}
+    assert merged["X5"][1]["l"] == "0.5u"
+    assert merged["X6"][1]["ng"] == "4"
+    assert float(merged["X6"][1]["w"]) == pytest.approx(2e-6)
+    assert "Cw0 drain vss 3.5e-15" in text
+
+
+def test_hbt_gets_self_heating_off():
+    text, _, _ = merge_fingers.merge(CASE.read_text())
+    line = next(line for line in text.splitlines() if line.startswith("X8 "))
+    assert line.endswith("selft=0")
+    assert merge_fingers.merge(text)[0].count("selft=0") == 1
+
+
+def test_shorted_dummy_is_dropped():
+    text, _, _ = merge_fingers.merge(CASE.read_text())
+    assert "X4" not in text
+
+
+@pytest.mark.parametrize("garbled, message", [
+    ("X1 vss nbias drain vss sg13_lv_nmos ad=0.3p pd=2u as=0.5p ps=3u w=1.5u", "has no l"),
+    ("X1 vss nbias drain vss sg13_lv_nmos ad=0.3p pd=2u as=0.5p ps=3u w=1.5x l=0.3u", "not a number"),
+    ("X1 vss nbias drain vss sg13_lv_nmos ad 0.3p w=1.5u l=0.3u", "not key=value"),
+])
+def test_garbled_line_fails(garbled, message):
+    lines = CASE.read_text().splitlines()
+    lines[3] = garbled
+    with pytest.raises(NetlistError, match=message):
+        merge_fingers.merge("\n".join(lines))
+
+
+def test_command_fails_on_missing_file(tmp_path, capsys):
+    status = merge_fingers.main([str(tmp_path / "absent.spice"), str(tmp_path / "out.spice")])
+    assert status == 1
+    assert "not found" in capsys.readouterr().err
+    assert not (tmp_path / "out.spice").exists()
