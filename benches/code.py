@@ -43,7 +43,7 @@ def deck(folder, name, body):
         f'.include "{netlist}"',
         project_file("circuits/qvco.sp"),
         project_file("benches/next_stage.sp"),
-        f".param t_enable={ENABLE_NS}n",
+        f".param t_enable={ENABLE_NS}n t_supply=0",
         project_file("benches/sources.inc"),
         "vtunesource vtune_source 0 0.6",
         "rtune vtune_source vtune 1k",

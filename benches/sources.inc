@@ -1,10 +1,11 @@
 * common testbench sources
 
 * supplies and reference through their source impedance
-vsupply supply 0 {vdd}
+* A deck that sets t_supply above zero ramps vdd and vref from zero until then.
+vsupply supply 0 pwl(0 {t_supply > 0 ? 0 : vdd} {max(t_supply, 1n)} {vdd})
 rsupply supply vdd 0.1
 vnext vdd_ns 0 {vdd}
-vrefsource vref_source 0 1.0
+vrefsource vref_source 0 pwl(0 {t_supply > 0 ? 0 : 1.0} {max(t_supply, 1n)} 1.0)
 rref vref_source vref 100
 
 * clock and enable, 50 ps edges through 50 ohm, enable 0.2 ns after a clock edge

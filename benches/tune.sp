@@ -2,7 +2,7 @@
 .include ../circuits/qvco.sp
 .include next_stage.sp
 .include logic.inc
-.param t_enable=5.7n
+.param t_enable=5.7n t_supply=0
 .include sources.inc
 
 * Calibrate at 0.6 V, then step the control through 0 to 1.2 V once the code is held

@@ -1,0 +1,89 @@
+"""Corner crossings outside CI"""
+
+import argparse
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+CONFIG = "benches/offline.toml"
+CROSSINGS = {
+    "cold_slow": "ss MOS, 1.08 V, 0 °C, typical passives and HBTs",
+    "hot_fast_low_supply": "ff MOS, 1.08 V, 85 °C, res, cap and HBTs bcs",
+    "cold_fast_high_supply": "ff MOS, 1.32 V, 0 °C, res, cap and HBTs bcs",
+    "passives_low_band": "ff MOS, HBTs bcs, res and cap wcs, 1.32 V, 85 °C",
+    "passives_high_band": "ss MOS, HBTs wcs, res and cap bcs, 1.08 V, 0 °C",
+}
+BENCHES = ["dac", "detector", "iq", "system", "tune"]
+
+
+def progress(message):
+    print(f"crossings: {message}", file=sys.stderr, flush=True)
+
+
+def simulate(corner, bench, folder):
+    """One bench at one crossing, in a folder of its own, returning its printed figures or failure."""
+    out = folder / corner / bench
+    log = folder / f"{corner}.{bench}.log"
+    progress(f"{bench} at {corner}")
+    with open(log, "w") as output:
+        done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out), "-j", "1"],
+                              stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    lines = [line for line in text.splitlines() if line.startswith(f"{bench} {corner}:")]
+    if done.returncode != 0 or not lines:
+        reason = next((line for line in reversed(text.splitlines()) if line.strip()), "no output")
+        progress(f"{bench} at {corner} failed: {reason}")
+        return corner, bench, None, reason
+    rows = [line.strip() for line in text.splitlines() if line.startswith("row ")]
+    return corner, bench, "; ".join([lines[-1].split(":", 1)[1].strip()] + rows), ""
+
+
+def write_record(results, path):
+    """Write the figures of every run, failures too, as an RST table."""
+    rows = []
+    for corner, bench, figures, reason in sorted(results, key=lambda r: (list(CROSSINGS).index(r[0]), r[1])):
+        rows.append(f"   * - {corner}\n     - {bench}\n     - {figures if figures else 'failed: ' + reason}")
+    text = f"""Corner crossings
+================
+
+This file is written by ``make crossings`` (benches/crossings.py) from one schematic run of each bench
+at each crossing, with ``signoff sim {CONFIG} BENCH --corner CROSSING``. Do not edit it by hand.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Conditions
+""" + "".join(f"   * - {name}\n     - {text}\n" for name, text in CROSSINGS.items()) + """
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 70
+
+   * - Crossing
+     - Bench
+     - Figures as printed
+""" + "\n".join(rows) + "\n"
+    Path(path).write_text(text)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--out", default="build/crossings")
+    parser.add_argument("--record", default="doc/crossings.rst")
+    parser.add_argument("--corner", action="append", choices=list(CROSSINGS))
+    parser.add_argument("--bench", action="append", choices=BENCHES)
+    args = parser.parse_args()
+    folder = Path(args.out)
+    folder.mkdir(parents=True, exist_ok=True)
+    runs = [(corner, bench) for corner in (args.corner or CROSSINGS) for bench in (args.bench or BENCHES)]
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        results = list(pool.map(lambda run: simulate(*run, folder), runs))
+    write_record(results, args.record)
+    progress(f"wrote {args.record}, {sum(r[2] is None for r in results)} of {len(results)} runs failed")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

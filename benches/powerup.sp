@@ -1,0 +1,59 @@
+* whole oscillator from a supply ramp
+.include ../circuits/qvco.sp
+.include next_stage.sp
+.include logic.inc
+
+* Supplies valid at 10 ns, en 1 us later at the first clock edge plus 0.2 ns
+.param t_supply=10n t_enable=1010.7n
+.include sources.inc
+
+* varactor control through 1 kohm
+vtunesource vtune_source 0 0.6
+rtune vtune_source vtune 1k
+
+xdut vdd 0 vref vtune clk en code0 code1 code2 code3 code4 clk_buf en_buf cmp
++ i_outp i_outn q_outp q_outn i_p i_n q_p q_n qvco
+
+* Keep only the last 110 ns, because the whole record at 2 ps would be several hundred MB
+.option method=trap reltol=1e-3
+.save v(i_p) v(i_n) v(q_p) v(q_n) v(i_outp) v(i_outn) v(q_outp) v(q_outn) v(en) i(vsupply)
+.save v(xdut.ti_sw) v(xdut.ti_cpl) v(xdut.tq_sw) v(xdut.tq_cpl)
+.save v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4)
+.save v(xdut.xbufi.base_p) v(xdut.xbufi.base_n) v(xdut.xbufq.base_p) v(xdut.xbufq.base_n)
+.save v(xdut.nbias)
+.tran 2p 1110n 1000n 2p
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+meas tran nbias_before_enable find v(xdut.nbias) at=1010n
+meas tran nbias_earlier find v(xdut.nbias) at=1000n
+let nbias_drift_mv = 1000 * (nbias_before_enable - nbias_earlier)
+echo "nbias_v = $&nbias_before_enable"
+echo "nbias_drift_mv = $&nbias_drift_mv"
+let ip = v(i_p)
+let in = v(i_n)
+let qp = v(q_p)
+let qn = v(q_n)
+let oip = v(i_outp)
+let oin = v(i_outn)
+let oqp = v(q_outp)
+let oqn = v(q_outn)
+let tisw = v(xdut.ti_sw)
+let ticpl = v(xdut.ti_cpl)
+let tqsw = v(xdut.tq_sw)
+let tqcpl = v(xdut.tq_cpl)
+let idd = -i(vsupply)
+let en = v(en)
+let b0 = v(xdut.b0)
+let b1 = v(xdut.b1)
+let b2 = v(xdut.b2)
+let b3 = v(xdut.b3)
+let b4 = v(xdut.b4)
+let bip = v(xdut.xbufi.base_p)
+let bin = v(xdut.xbufi.base_n)
+let bqp = v(xdut.xbufq.base_p)
+let bqn = v(xdut.xbufq.base_n)
+wrdata powerup.dat ip in qp qn oip oin oqp oqn tisw ticpl tqsw tqcpl idd en b0 b1 b2 b3 b4 bip bin bqp bqn
+.endc
