@@ -88,13 +88,4 @@ xclampi2 i_n i_n i_p vss npn13G2 Nx=1 selft=0
 xclampq1 q_p q_p q_n vss npn13G2 Nx=1 selft=0
 xclampq2 q_n q_n q_p vss npn13G2 Nx=1 selft=0
 
-* estimated wiring
-xwi_p i_p vss cparasitic c=40f
-xwi_n i_n vss cparasitic c=40f
-xwq_p q_p vss cparasitic c=40f
-xwq_n q_n vss cparasitic c=40f
-xwti_sw ti_sw vss cparasitic c=15f
-xwti_cpl ti_cpl vss cparasitic c=15f
-xwtq_sw tq_sw vss cparasitic c=15f
-xwtq_cpl tq_cpl vss cparasitic c=15f
 .ends quad_core
