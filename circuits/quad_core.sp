@@ -30,9 +30,9 @@ xrcip bcip vbase vss rppd w=0.5u l=3.6u
 xrcin bcin vbase vss rppd w=0.5u l=3.6u
 
 * core I tank capacitance
-xvi_p vtune i_p vtune vss sg13_lv_nmos w=58u l=0.5u ng=58 ; 0.28 pF of tuning per node, 2 % margin on the band at the slow and fast corners
-xvi_n vtune i_n vtune vss sg13_lv_nmos w=58u l=0.5u ng=58
-xkdi i_p i_n cap_cmim w=13u l=13u ; 0.25 pF differential, places the band at 9.3 to 11 GHz at tt
+xvi_p vtune i_p vtune vss sg13_lv_nmos w=64u l=0.5u ng=64 ; about 0.3 pF of tuning per node, for a band that covers every corner and crossing after extraction
+xvi_n vtune i_n vtune vss sg13_lv_nmos w=64u l=0.5u ng=64
+xkdi i_p i_n cap_cmim w=12.6u l=12.6u ; 0.24 pF differential, centres the extracted band
 
 * core Q switching pair
 xsqp1 q_p bsqp tq_sw vss npn13G2 Nx=1 selft=0
@@ -63,9 +63,9 @@ xrcqp bcqp vbase vss rppd w=0.5u l=3.6u
 xrcqn bcqn vbase vss rppd w=0.5u l=3.6u
 
 * core Q tank capacitance
-xvq_p vtune q_p vtune vss sg13_lv_nmos w=58u l=0.5u ng=58
-xvq_n vtune q_n vtune vss sg13_lv_nmos w=58u l=0.5u ng=58
-xkdq q_p q_n cap_cmim w=13u l=13u
+xvq_p vtune q_p vtune vss sg13_lv_nmos w=64u l=0.5u ng=64
+xvq_n vtune q_n vtune vss sg13_lv_nmos w=64u l=0.5u ng=64
+xkdq q_p q_n cap_cmim w=12.6u l=12.6u
 
 * coupling drive
 * The series rppd and the coupling bases form a low-pass of about 40 degrees at 10 GHz. Its lag leaves

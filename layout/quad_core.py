@@ -7,10 +7,10 @@ import klayout.db as db
 # device sizes
 BASE_CAP_UM = 7.0  # xksip to xksqn
 DRIVE_CAP_UM = 8.2  # xkcip to xkcqn
-TANK_CAP_UM = 13.0  # xkdi and xkdq, the first knob when the band is re-centred
+TANK_CAP_UM = 12.6  # xkdi and xkdq, the first knob when the band is re-centred
 BIAS_RESISTOR = ("0.5u", "3.6u")  # xrsip to xrcqn
 DRIVE_RESISTOR = ("0.5u", "2u")  # xrkip to xrkqn
-VARACTOR_FINGERS = 58  # 1 um each, drawn as two rows about one shared gate strip to halve the tank wiring
+VARACTOR_FINGERS = 64  # 1 um each, drawn as two rows about one shared gate strip to halve the tank wiring
 VARACTOR_LENGTH = "0.5u"
 
 # HBT grid, at the pitch where neighbouring npn13G2 cells share their substrate rings
@@ -385,7 +385,7 @@ def varactors(side):
     rect("Activ", left, tie - 0.18, right, tie + 0.18, side)
     rect("pSD", left - 0.03, tie - 0.21, right + 0.03, tie + 0.21, side)
     cut_line("Cont", left + 0.1, right - 0.1, tie, 0.16, 0.4, side=side)
-    rect("Metal1", VSS_STRAP_X[0], tie - 0.15, right - 0.05, tie + 0.15, side)
+    rect("Metal1", min(VSS_STRAP_X[0], left + 0.05), tie - 0.15, right - 0.05, tie + 0.15, side)
     square("Via1", middle(VSS_STRAP_X), tie, 0.19, side)
     return tie
 
