@@ -1,4 +1,5 @@
 * quadrature core with its drawn tail DAC
+* The lumped inductor and the bias block are not drawn, so the deck includes their schematics.
 .include ../circuits/tank_inductor.sp
 .include ../circuits/quad_core.sp
 .include ../circuits/tail_dac.sp

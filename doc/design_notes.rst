@@ -16,7 +16,22 @@ Quadrature core
 
 **Detector reads low on the real tank.** On the detector bench, with a pure differential sine, the detector trips at 0.400 V. In a system deck run at the slow corner with the detector nodes saved, the single-ended peaks above the mean are only 0.73 of half the differential amplitude at the slow corner, because the tank's common mode carries a strong second harmonic (0.12 to 0.15 V peak to peak). The followers see the single-ended peak, so the in-circuit trip is near 0.43 V at tt, near 0.48 V at the slow corner and near 0.40 V at the fast corner. The held code is then 1 LSB high at tt and 2 LSB high at the slow corner, which misses the held-code row there. The common mode is largest where the varactor sits on the steep part of its curve (vdd 1.08 V, vtune 0.6 V). This is open: the fix needs a detector that rejects the common mode, or taps set from the real tank waveform at each corner.
 
+**Uncoupled inductor halves.** The first tank model was two uncoupled 0.3 nH halves, whose 0.15 nH of common-mode inductance is four times that of a center-tapped spiral with k = 0.6. The halves are now coupled with k = 0.6 (an assumed value, since no field solver was run), which keeps 0.6 nH and a Q of 12 differential. The tank's second-harmonic common mode then changes size and sign. In the tune bench at vtune 0.6 V it is 2.7 %, 4.1 % and 2.3 % of the differential amplitude at tt, slow and fast, and it raises the single-ended peaks by 2 to 6 % instead of lowering them by up to 26 %. On the detector bench driven with that common mode the trip is 0.396, 0.393 and 0.392 V at tt, slow and fast. The same bench driven with the common mode of the uncoupled model (16 % of the amplitude at the slow corner, 8 % at tt, in phase with the peaks) trips at 0.473 V slow and 0.434 V tt, which matches the held codes of the first landing. The held code at the slow corner moved from +2 LSB to 0 LSB (code bench, schematic core, before the tank was re-centred).
+
+**Common-mode cancellation set aside.** Adding the other tank's common mode at each follower base cancels the second harmonic, because Q's lags I's by 180 degrees. It was reviewed before it was built, on development decks of the whole circuit and of the detector. Each base then sees less than half of the tank swing, so the trip's mismatch spread over 20 seeds grew to 0.367 to 0.446 V against 0.37 to 0.43 V, and the added capacitance of about 95 fF per tank node lowered the frequency by 4.4 % at the slow corner. It was not built. With the coupled inductor the present detector stays within 8 mV of 0.400 V at the three corners, and the open item stands in the pending list.
+
 **Amplitude moves with the control voltage.** In the tune bench, with the code held from the trim at 0.6 V, the amplitude runs from 0.43 V to 0.53 V over vtune 0 to 1.2 V at tt and from 0.49 V to 0.63 V at the slow corner. The inductor's parallel resistance grows with frequency squared, and the varactor's loss and large-signal curve change along the range too. At the slow corner the amplitude is highest at both ends of the range, so the inductor alone does not explain it. The port table asks that vtune be held at 0.6 V until ``done`` rises, and the tune bench reports both tanks at every point. The row of 0.3 to 0.5 V at every point is not met.
+
+Drawn core
+----------
+
+**Every finger simulated.** Magic extracts one device for each finger. The extracted tail DAC held 434 MOS devices against 40 in the schematic, and the quad core 232 varactor fingers, so the core bench took 318 s of CPU at tt against 46 s. The drawn cells are now simulated from ``build/merged/``, which layout/merge_fingers.py makes from Magic's netlist by merging fingers that share every terminal and length, summing their widths, junction areas and perimeters, and dropping the shorted dummies. Every extracted capacitor is kept, and signoff checks the merged netlist against the schematic and against Magic's capacitance. The merged core bench takes 46 s again. Each merged device draws one mismatch sample, as the schematic's devices do.
+
+**Self-heating back on.** The extracted HBT lines carry no ``selft`` parameter, so the kit's default turned self-heating on, which the schematic avoids because it stalls the simulation. The merge restores ``selft=0`` on every HBT.
+
+**Band moved down by the wiring.** With both cells drawn, the tune bench gave 9.20 to 10.77 GHz at tt, 8.97 to 10.34 GHz at the slow corner and 9.45 to 11.05 GHz at the fast corner, and the crossing of wcs passives with fast transistors topped out at 10.33 GHz. The varactor went from 58 to 64 fingers per node and the differential cmim from 13 µm to 12.6 µm square, which widens the band and lifts its top end more than its bottom. The tank-node wiring is 52 to 54 fF per node, equal in I and Q within 0.01 fF.
+
+**Tank contact outside its metal.** The wider varactor row pushed the substrate tie's contacts past the end of its Metal1 strap (16 Cnt.h errors). The strap now runs to the end of the tie.
 
 Simulation
 ----------
@@ -27,6 +42,11 @@ Simulation
 
 Tail DAC and bias
 -----------------
+
+**Slow bit edges.** One sg13g2_and2_1 drove each bit, so bit 4 (384 µm of switch gate) rose in 3.6 ns at the slow corner. Each bit now has an and-gate, a pre-driver and kit buffers sized to its gate, at a fanout of about 3 per stage. The system bench gives a bit skew of 0.018 ns and slowest edge of 0.095 ns at tt, and 0.017 ns and 0.046 ns at ff, 1.32 V, 0 °C (schematic core, drawn DAC). The extra cells cost about 12 % of the whole-circuit CPU time.
+
+**Buffer saturation after AC coupling.** The first AC-coupled buffer (47 fF coupling, bases 50 mV below vdd, 150 Ω loads) still forward-biased the input pair's base-collector junction by 0.72 V in the system bench at tt. The 240 µm tail device puts about 0.2 pF on the emitters, which follow the higher base at twice the carrier, so the conducting device carries current peaks of about twice the tail current just when its collector is lowest. A buffer-only development deck reproduced 0.68 V. Fix: coupling of about 0.35 of the swing (3 µm cmim), bases about 80 mV below vdd and 80 Ω loads. The system bench gives 0.30 V at tt and at ff, 1.08 V, 85 °C.
+
 
 **Trial steps kicked nbias.** In the dac bench, the first DAC sizing (L = 0.5 µm at W/L 24, 15 pF of reservoir) moved nbias by 3.1 % when a trial switched units, because each switched unit moves its drain between ground and the tail and couples that charge onto the shared gates. Fix: L = 0.3 µm at W/L 13 and a 59 pF reservoir, which hold the step to 0.41 % at tt and 0.70 % at the fast corner.
 
