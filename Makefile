@@ -3,6 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 KLAYOUT ?= klayout
+PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 DRAWN := quad_core tail_dac
 
@@ -64,8 +65,9 @@ powerup: all
 	$(SIGNOFF) sim benches/offline.toml powerup --corner slow --out build/powerup | tee build/powerup.log
 
 # datasheet curves from the last sign-off run
-plots:
+plots: layout
 	$(PYTHON) doc/plot_tuning.py build/signoff/qvco doc/tuning.png
+	for cell in $(DRAWN); do $(PYTHON_EXE) doc/plot_layout.py build/layout/$$cell.gds doc/$$cell.png; done
 
 clean:
 	rm -rf build

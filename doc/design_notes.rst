@@ -79,3 +79,37 @@ Detector and comparator
 **Offset set by length mismatch.** The kit draws one length offset for a whole instance, so a single 16-finger input device gave 1.5 mV of offset on its own. The input devices are now four instances a side. A development deck of the comparator alone gives an offset sigma of 1.66 mV over 20 seeds, against the 1 mV that the plan assumed. Referred to the tank it is 1.1 %, and the detector's mismatch row is met.
 
 **Slew lost to the sampling capacitor.** On the detector bench, connecting the comparator's sampling capacitor to vpk cut the discharge slew to 0.037 V/ns. The detector's own hold capacitor was cut to 31 fF, which restores 0.056 V/ns.
+
+Crossings
+---------
+
+These runs were made once outside CI with ``signoff sim benches/offline.toml BENCH --corner CROSSING``, on the whole circuit with the drawn cells extracted. ``make crossings`` runs every block's bench at every crossing and writes doc/crossings.rst, but it has not yet run whole, so the figures below are the only crossing records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 60
+
+   * - Crossing
+     - Bench
+     - Figures
+   * - ff, 1.32 V, 0 °C, bcs
+     - system
+     - Finished (it stopped at 12.5 ns in the first landing). Settle 45.8 ns, 0.431 V, code 9, lag 90.00 degrees, peak Vce 1.40 V, buffer base-collector 0.46 V. This run used the first AC-coupled buffer values (3.5 µm coupling, 100 Ω loads), which is why the buffer values were cut again, and the tank before re-centring.
+   * - ff, 1.08 V, 85 °C, bcs
+     - system
+     - Settle 46.1 ns, 0.413 V, code 9, lag 89.97 degrees, peak Vce 1.31 V, buffer base-collector 0.30 V, bit skew 0.029 ns, slowest bit edge 0.095 ns (re-centred tank).
+   * - ff, 1.08 V, 85 °C, bcs
+     - tune
+     - Before re-centring: stopped with a timestep failure at 10.8 ns in a switching HBT. After: 9.41 to 11.39 GHz, amplitude 0.37 to 0.58 V.
+   * - ff MOS, HBTs bcs, res and cap wcs, 1.32 V, 85 °C
+     - tune
+     - Before re-centring 8.95 to 10.33 GHz, after 8.93 to 10.48 GHz (1.8 % above 10.3 GHz), amplitude 0.37 to 0.53 V.
+   * - ss MOS, HBTs wcs, res and cap bcs, 1.08 V, 0 °C
+     - tune
+     - Before re-centring 9.48 to 11.13 GHz, after 9.45 to 11.29 GHz (2.6 % below 9.7 GHz), amplitude 0.36 to 0.53 V.
+   * - ss, 1.08 V, 0 °C, typical passives
+     - tune
+     - Before re-centring 9.26 to 10.78 GHz, amplitude 0.33 to 0.47 V.
+   * - ff, 1.32 V, 0 °C, bcs
+     - tune
+     - Before re-centring 9.45 to 11.16 GHz, amplitude 0.45 to 0.63 V.

@@ -93,3 +93,103 @@ Second review
      - serious
      - The detector bench finds the trip amplitude, and a row holds its mean plus and minus three sigma over 20 fixed-seed samples within one LSB of 0.4 V.
      - ``spec:detector_trip_mismatch``
+
+Review of the first landing
+---------------------------
+
+The first landing was read as netlists and as waveforms of its system and tune benches at the three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The detector follows the single-ended peak, which the tank's second-harmonic common mode moved, so the held code was 2 LSB high at the slow corner.
+     - serious
+     - Partly fixed. With the coupled inductor of T4 the common mode raises the peaks by 2 to 6 % instead of lowering them by up to 26 %, and the detector bench, now driven with each corner's common mode, trips at 0.392 to 0.396 V. A detector that cancels the common mode by design was reviewed and set aside (D1, D2 below), and the item stays open.
+     - ``spec:held_code`` at every corner, the detector bench with the common mode applied, the pending item detector-common-mode
+   * - T2
+     - One and2_1 drove each DAC bit, so the MSB edge took 3.6 ns and code steps passed through wrong codes.
+     - serious
+     - An and-gate, a pre-driver and kit buffers sized to each bit's switch gate.
+     - ``spec:bit_skew`` (0.2 ns) and ``spec:bit_edge`` (0.3 ns) at every corner
+   * - T3
+     - The CML buffer's input pair saturated on every peak at the fast corner and in the start-up.
+     - serious
+     - AC coupling of about 0.35 of the swing, bases about 80 mV below vdd and 80 Ω loads.
+     - ``spec:buffer_saturation`` (0.4 V) at every corner
+   * - T4
+     - The tank inductor's halves were uncoupled, so its common-mode inductance was four times too large.
+     - serious
+     - Halves coupled with an assumed k of 0.6, 0.6 nH and a Q of 12 kept. The trip moves from 0.473 V (k = 0) to 0.393 V (k = 0.6) at the slow corner on the detector bench.
+     - ``spec:held_code``, the design notes
+   * - T5
+     - The band had 1.4 % and 1.6 % of margin before extraction.
+     - serious
+     - The tank was re-centred on the extracted core (64 varactor fingers, 12.6 µm differential cmim).
+     - ``spec:tune_low`` and ``spec:tune_high`` on the extracted core, the tune runs at the crossings
+   * - T6
+     - The system run at 0 °C, 1.32 V, fast MOS, low resistors and fast HBTs stopped with a timestep failure.
+     - serious
+     - The run now finishes with every system row met (settle 45.8 ns, 0.43 V, peak Vce 1.40 V). It was not isolated which change cured it (the buffer's saturation, the coupled inductor or the drawn DAC).
+     - the crossing runs in the design notes
+   * - T7
+     - The amplitude moves 0.49 to 0.63 V over the control range at the slow corner with the code held.
+     - minor
+     - One attempt, a 1 kΩ rppd across each tank, narrowed the tt spread only from 0.38–0.54 V to 0.37–0.50 V and was not kept. The row stays open.
+     - ``spec:tune_amplitude``
+   * - T8
+     - The 59 pF nbias reservoir is about 39,000 µm² of cap_cmim and sets a 0.5 µs power-up.
+     - minor
+     - None yet, because the bias block is not drawn.
+     - the power-up deck (not run yet)
+
+Review of the detector change
+-----------------------------
+
+Adding the other tank's common mode at each follower base was proposed for T1 and read by a reviewer who had no part in it, with development decks of the detector and of the whole circuit at a fixed code. It was not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Each base then sees less than half of the tank swing, so the trip's mean ± 3 sigma over 20 seeds at tt is 0.367 to 0.446 V against 0.37 to 0.43 V.
+     - serious
+     - Change not built.
+     - ``spec:detector_trip_mismatch``
+   * - D2
+     - The added capacitance, about 95 fF per tank node, lowers the frequency at the slow corner by 4.4 %.
+     - serious
+     - Change not built.
+     - ``spec:tune_high``
+   * - D3
+     - The trip over the corners spreads to 28 mV against 10 mV.
+     - minor
+     - Change not built.
+     - ``spec:detector_trip``
+   * - D4
+     - The bench's slew figure reads low when the base sees a smaller share of the step.
+     - minor
+     - Change not built.
+     - the detector bench
+   * - D5
+     - A bench in which Q carries exactly minus I's common mode cancels by construction, and with k = 0.6 the common mode raises the peaks instead of lowering them.
+     - minor
+     - The detector bench is driven with each corner's fitted common mode.
+     - the detector bench
+   * - D6
+     - The residual for a phase error ε is 2 sin(ε)·c2, not 2 sin(ε/2)·c2.
+     - minor
+     - Noted.
+     - none
