@@ -72,7 +72,7 @@ def instance_and_run(stop_ns, saved, data):
     return f"""
 xdut vdd 0 vref vtune clk en code0 code1 code2 code3 code4 clk_buf en_buf cmp
 + i_outp i_outn q_outp q_outn i_p i_n q_p q_n qvco
-.option method=trap reltol=1e-3
+.option method=trap reltol=1e-3 rshunt=1e9
 .save {vectors}
 .tran 2p {stop_ns}n 0 2p
 .control

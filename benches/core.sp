@@ -39,7 +39,8 @@ inoisein i_n 0 dc 0 trrandom(2 50p 0 1.0u 0)
 inoiseqp q_p 0 dc 0 trrandom(2 50p 0 1.0u 0)
 inoiseqn q_n 0 dc 0 trrandom(2 50p 0 1.0u 0)
 
-.option method=trap reltol=1e-3
+* 1 Gohm from every node to ground keeps the saturated full-scale start-up from collapsing the timestep
+.option method=trap reltol=1e-3 rshunt=1e9
 .save v(i_p) v(i_n) v(q_p) v(q_n)
 .tran 2p 30n 0 2p
 

@@ -19,7 +19,8 @@ rcode4 code4 0 50
 xdut vdd 0 vref vtune clk en code0 code1 code2 code3 code4 clk_buf en_buf cmp
 + i_outp i_outn q_outp q_outn i_p i_n q_p q_n qvco
 
-.option method=trap reltol=1e-3
+* 1 Gohm from every node to ground keeps the saturated full-scale start-up from collapsing the timestep
+.option method=trap reltol=1e-3 rshunt=1e9
 .save v(i_outp) v(i_outn) v(q_outp) v(q_outn)
 .tran 2p 30n 0 2p
 

@@ -15,7 +15,8 @@ xdut vdd 0 vref vtune clk en code0 code1 code2 code3 code4 clk_buf en_buf cmp
 + i_outp i_outn q_outp q_outn i_p i_n q_p q_n qvco
 
 * Keep only the last 110 ns, because the whole record at 2 ps would be several hundred MB
-.option method=trap reltol=1e-3
+* 1 Gohm from every node to ground keeps the saturated full-scale start-up from collapsing the timestep
+.option method=trap reltol=1e-3 rshunt=1e9
 .save v(i_p) v(i_n) v(q_p) v(q_n) v(i_outp) v(i_outn) v(q_outp) v(q_outn) v(en) i(vsupply)
 .save v(xdut.ti_sw) v(xdut.ti_cpl) v(xdut.tq_sw) v(xdut.tq_cpl)
 .save v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4)

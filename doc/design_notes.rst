@@ -38,6 +38,8 @@ Simulation
 
 **Timestep collapse at full scale.** In the system, tune and code benches, with gear integration and the tank noise sources in 10 ps steps, ngspice stopped with "timestep too small" in a switching HBT between 9 and 21 ns, while the core ran at full scale in deep saturation. Trapezoidal integration alone did not cure it. Three changes together did: the swing clamps above, noise held in 50 ps steps (fewer breakpoints, with the rms raised for the hold's loss at 10 GHz), and trapezoidal integration at reltol=1e-3. Trapezoidal integration at 1e-3 gave the same frequency as gear at 1e-4 (9.5297 GHz in the core deck) and adds no numerical damping to the tank, and it halves the run time. The margin is thin. The same failure still appeared at 0 °C, 1.32 V, fast MOS, low resistors and fast HBTs, and in the circuit with the coupling into core Q reversed, so a change in the core must be followed by runs at all three corners.
 
+**Timestep collapse on the extracted core.** With the re-centred tank on the extracted core, the system and tune benches at tt stopped with "timestep too small" at 9.8 ns in a switching HBT, during the full-scale start-up (the CI run before this fix). A 14 ns development run of the same deck finished with any one of four changes: gear integration, xmu=0.4, relaxed chgtol and abstol, or rshunt=1e9. The decks now set rshunt=1e9, 1 GΩ from every node to ground, which loads no node of the circuit measurably and leaves the integration as it was.
+
 **First planted fault crashed.** The first fault reversed the coupling into core Q. The cores then start in the other sequence, and ngspice stopped at 17.5 ns with the same timestep failure, which the fault check cannot count as a catch. The planted fault now swaps the Q buffer's outputs, a wiring slip that reverses the sequence at the outputs while the cores run as in the nominal circuit.
 
 Tail DAC and bias
