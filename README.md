@@ -23,31 +23,34 @@ thuja-qvco is a 10 GHz quadrature LC oscillator for the clock-recovery loop of a
 
 ## Results
 
-Every figure below comes from the schematic (transistor level, with junction areas and estimated wire loads) at the typical corner (tt, 1.2 V, 27 °C). The run column names the bench in `signoff/qvco.toml` that made it, run with `signoff sim signoff/qvco.toml BENCH --corner tt`. Nothing is extracted or drawn yet, and the model is not built yet.
+The quadrature core and the tail DAC are drawn (layout/), clean in DRC and matched in LVS, and every bench of `signoff/qvco.toml` simulates their extracted netlists (capacitance only, with Magic's fingers merged back into the schematic's devices by layout/merge_fingers.py). The other blocks are simulated as schematics with junction areas and estimated wire loads. The extracted column comes from one `signoff run signoff/qvco.toml` in CI on this commit's tree, at the typical corner (tt, 1.2 V, 27 °C), and the run column names its bench, which `signoff sim signoff/qvco.toml BENCH --corner tt` repeats. The schematic column is the first landing's, from the same benches on the undrawn core. The model is not built yet.
 
-| figure | value | limit | run | source |
+| figure | schematic, first landing | extracted core | limit | run |
 | --- | --- | --- | --- | --- |
-| I/Q lag at the buffer outputs | 90.04 deg | 80 to 100 deg | system | schematic |
-| I/Q phase error, nominal | 0.04 deg | at most 3 deg | system | schematic |
-| I/Q phase error, mean plus 3 sigma of 20 mismatch samples | 3.57 deg | at most 5 deg | iq | schematic |
-| settling time from enable, 0.3 to 0.5 V | 35.8 ns | at most 80 ns | system | schematic |
-| differential peak amplitude after trim, I and Q | 0.447 V | 0.3 to 0.5 V | system | schematic |
-| held code | 14 | | system | schematic |
-| held code less the lowest code reaching 0.4 V | +1 LSB | -1 to +1 LSB | code | schematic |
-| amplitude at code 31 | 0.88 V | | code | schematic |
-| supply current after calibration | 8.43 mA | at most 16 mA | system | schematic |
-| peak collector-emitter voltage from enable on | 1.21 V | at most 1.5 V | system | schematic |
-| frequency at vtune 0.6 V | 9.56 GHz | | system | schematic |
-| tuning range, vtune 0 to 1.2 V | 9.31 to 10.89 GHz | covers 9.7 to 10.3 GHz | tune | schematic |
-| amplitude over vtune 0 to 1.2 V, code held | 0.43 to 0.53 V | 0.3 to 0.5 V (not met) | tune | schematic |
-| detector trip amplitude | 0.400 V | 0.384 to 0.416 V | detector | schematic |
-| detector trip, mean ± 3 sigma of 20 mismatch samples | 0.382 to 0.421 V | 0.37 to 0.43 V | detector | schematic |
+| I/Q lag at the buffer outputs | 90.04 deg | 89.99 deg | 80 to 100 deg | system |
+| I/Q phase error, nominal | 0.04 deg | 0.01 deg | at most 3 deg | system |
+| settling time from enable, 0.3 to 0.5 V | 35.8 ns | 35.4 ns | at most 80 ns | system |
+| differential peak amplitude after trim, I and Q | 0.447 V | 0.408 V | 0.3 to 0.5 V | system |
+| held code | 14 | 11 | | system |
+| held code less the lowest code reaching 0.4 V | +1 LSB | 0 LSB | -1 to +1 LSB | code |
+| amplitude at code 31 | 0.88 V | 0.96 V | | code |
+| supply current after calibration | 8.43 mA | 7.39 mA | at most 16 mA | system |
+| peak collector-emitter voltage from enable on | 1.21 V | 1.39 V | at most 1.5 V | system |
+| DAC bit skew, slowest bit edge | | 0.018 ns, 0.095 ns | at most 0.2 ns, 0.3 ns | system |
+| buffer input forward base-collector voltage | | 0.30 V | at most 0.4 V | system |
+| frequency at vtune 0.6 V | 9.56 GHz | 9.41 GHz | | system |
+| tuning range, vtune 0 to 1.2 V | 9.31 to 10.89 GHz | 9.18 to 10.94 GHz | covers 9.7 to 10.3 GHz | tune |
+| I/Q lag of the drawn core alone | | 89.98 deg | 80 to 100 deg | core (signoff/core.toml) |
+
+At the slow corner (ss, 1.08 V, 0 °C, resistors, capacitors and HBTs wcs) and the fast corner (ff, 1.32 V, 85 °C, bcs), the same run gives lags of 89.98 and 89.99 degrees, amplitudes of 0.408 V and 0.446 V, settling in 36.9 ns and 55.6 ns, peak collector-emitter voltages of 1.36 V and 1.33 V, and bands of 8.97 to 10.51 GHz and 9.40 to 11.17 GHz (extracted core). The held code is 0 LSB from the lowest code reaching 0.4 V at all three corners. The design notes record the crossings that were run once outside CI. The amplitude over the control range, the detector's dependence on the tank's common mode, and every part of the specification that is not built yet (the Python model and phase-noise estimate, the logic testbench, the OpenROAD flow and the datasheet) stand in `signoff/pending` with their reasons.
 
 ![Frequency and amplitude over the control range at three corners](doc/tuning.png)
 
-The plot shows the tune bench at the three corners (schematic), with the code held from the trim at 0.6 V. It is made by `make plots` from the sign-off run's logs.
+The plot shows the tune bench of the first landing at the three corners (schematic). It is made by `make plots` from the sign-off run's logs, which also draws the layout pictures below.
 
-The slow corner (ss, 1.08 V, 0 °C, resistors, capacitors and HBTs wcs) and the fast corner (ff, 1.32 V, 85 °C, bcs) run in CI too. There, from the same benches, the system holds 90.15 and 90.01 degrees, 0.493 V and 0.419 V of amplitude and 1.13 V and 1.20 V of peak collector-emitter voltage, and the tune bench covers 9.10 to 10.45 GHz and 9.55 to 11.31 GHz. At the slow corner the held code is 2 LSB above the lowest code reaching 0.4 V, because the detector follows single-ended peaks that the tank's second-harmonic common mode lowers. That row, the amplitude over the control range, and every part of the specification that is not built yet (layout and extraction, the Python model and phase-noise estimate, the logic testbench, the OpenROAD flow and the datasheet) stand in `signoff/pending` with their reasons.
+![Drawn quadrature core](doc/quad_core.png)
+
+![Drawn tail DAC](doc/tail_dac.png)
 
 ## Ports
 
@@ -65,7 +68,7 @@ The search takes 13 clock edges after `en` rises (65 ns at 200 MHz). While `en` 
 
 ## Running it
 
-The project needs these tools on the machine: `signoff` (the sign-off command, which judges every bench against the locked limits), ngspice 45 with the kit's OSDI models, Icarus Verilog, GNU make and Python 3 with numpy, scipy, pytest and matplotlib. Only a last line of SIGNOFF PASS from `signoff run` is signed off. While rows are pending the run ends with SIGNOFF OPEN.
+The project needs these tools on the machine: `signoff` (the sign-off command, which judges every bench against the locked limits), ngspice 45 with the kit's OSDI models, Icarus Verilog, KLayout with the kit's PCells, Magic and netgen (for the drawn cells), GNU make and Python 3 with numpy, scipy, pytest and matplotlib. Only a last line of SIGNOFF PASS from `signoff run` is signed off. While rows are pending the run ends with SIGNOFF OPEN.
 
 To install the Python packages, build the logic and run the whole oscillator at the typical corner, printing its figures:
 
@@ -73,7 +76,7 @@ To install the Python packages, build the logic and run the whole oscillator at 
 make setup system
 ```
 
-To run the measurement tests and the whole sign-off of every configuration in `signoff/`, as CI does:
+To run the measurement tests and the whole sign-off of every configuration in `signoff/` (the whole circuit in `qvco.toml`, and the drawn core's DRC, LVS and core bench in `core.toml`), as CI does:
 
 ```
 make test
@@ -84,11 +87,12 @@ make test
 | folder | holds |
 | --- | --- |
 | circuits/ | one subcircuit a file, and qvco.sp, which joins them with the kit's interface cells |
-| benches/ | testbench decks, the next-stage model, the logic's cosimulation fragment and the held-code command |
+| layout/ | klayout.db scripts of the quad core and tail DAC, their extraction configuration and the finger merge |
+| benches/ | testbench decks, the next-stage model, the logic's cosimulation fragment, the held-code command, and the runs outside CI (crossings and power-up, `make crossings` and `make powerup`) |
 | rtl/ | amp_cal.sv, the calibration search |
 | qvco/ | measurements (Python) |
 | tests/ | pytest cases and planted faults |
-| signoff/ | qvco.toml, the locked limits and the pending list |
-| doc/ | design review, design notes, CPU cost, and the tuning plot with its generator |
+| signoff/ | qvco.toml (whole circuit), core.toml (drawn core), the locked limits and the pending list |
+| doc/ | design review, design notes, CPU cost, and the plots with their generators |
 
 The design follows the parallel-coupled quadrature oscillator of T. H. Teo, Y.-Z. Xiong, J. S. Fu and E. L. Tan, "LC oscillator design at 10-GHz using substrate capacitance with scalable varactor parameters extraction technique" (Section II).
