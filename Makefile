@@ -4,6 +4,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 KLAYOUT ?= klayout
 PYTHON_EXE ?= python3
+# CPU time of each sign-off run, for doc/cpu_cost.rst
+TIME ?= /usr/bin/time
 CONFIGS := $(wildcard signoff/*.toml)
 DRAWN := quad_core tail_dac
 
@@ -54,7 +56,7 @@ pytest:
 signoff: all
 	@set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config; \
+		$(TIME) -f "signoff run $$config: %U s user CPU, %S s system CPU, %e s wall" $(SIGNOFF) run $$config; \
 	done
 
 # runs outside CI, recorded in doc/

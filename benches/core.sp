@@ -39,8 +39,9 @@ inoisein i_n 0 dc 0 trrandom(2 50p 0 1.0u 0)
 inoiseqp q_p 0 dc 0 trrandom(2 50p 0 1.0u 0)
 inoiseqn q_n 0 dc 0 trrandom(2 50p 0 1.0u 0)
 
-* 1 Gohm from every node to ground keeps the saturated full-scale start-up from collapsing the timestep
-.option method=trap reltol=1e-3 rshunt=1e9
+* 100 Mohm from every node to ground keeps the saturated full-scale start-up from collapsing the
+* timestep (1 Gohm was not enough at ss MOS, 1.08 V, 0 C); it is 10 nA at 1 V, nothing beside the tank
+.option method=trap reltol=1e-3 rshunt=1e8
 .save v(i_p) v(i_n) v(q_p) v(q_n)
 .tran 2p 30n 0 2p
 

@@ -22,33 +22,47 @@ def progress(message):
 
 
 def simulate(corner, bench, folder):
-    """One bench at one crossing, in a folder of its own, returning its printed figures or failure."""
+    """One bench at one crossing, in a folder of its own, with its log beside it."""
     out = folder / corner / bench
     log = folder / f"{corner}.{bench}.log"
     progress(f"{bench} at {corner}")
     with open(log, "w") as output:
-        done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out), "-j", "1"],
+        done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out), "--samples", "0", "-j", "1"],
                               stdout=output, stderr=subprocess.STDOUT)
+    progress(f"{bench} at {corner} ended, exit {done.returncode}")
+
+
+def result(corner, bench, folder):
+    """The printed figures and rows of one run, or the reason that it failed or did not run."""
+    log = folder / f"{corner}.{bench}.log"
+    if not log.exists():
+        return corner, bench, None, "not run"
     text = log.read_text(errors="replace")
     lines = [line for line in text.splitlines() if line.startswith(f"{bench} {corner}:")]
-    if done.returncode != 0 or not lines:
-        reason = next((line for line in reversed(text.splitlines()) if line.strip()), "no output")
-        progress(f"{bench} at {corner} failed: {reason}")
-        return corner, bench, None, reason
+    figures = lines[-1].split(":", 1)[1].strip() if lines else ""
     rows = [line.strip() for line in text.splitlines() if line.startswith("row ")]
-    return corner, bench, "; ".join([lines[-1].split(":", 1)[1].strip()] + rows), ""
+    # signoff exits non-zero when a row is missed, too; a run failed when it printed no figures
+    if "=" not in figures.split(":", 1)[0]:
+        reason = figures or next((line for line in reversed(text.splitlines()) if line.strip()), "no output")
+        return corner, bench, None, reason
+    return corner, bench, "; ".join([figures] + rows), ""
 
 
 def write_record(results, path):
     """Write the figures of every run, failures too, as an RST table."""
     rows = []
     for corner, bench, figures, reason in sorted(results, key=lambda r: (list(CROSSINGS).index(r[0]), r[1])):
-        rows.append(f"   * - {corner}\n     - {bench}\n     - {figures if figures else 'failed: ' + reason}")
+        outcome = figures if figures else reason if reason == "not run" else "failed: " + reason
+        rows.append(f"   * - {corner}\n     - {bench}\n     - {outcome}")
     text = f"""Corner crossings
 ================
 
-This file is written by ``make crossings`` (benches/crossings.py) from one schematic run of each bench
-at each crossing, with ``signoff sim {CONFIG} BENCH --corner CROSSING``. Do not edit it by hand.
+This file is written by ``make crossings`` (benches/crossings.py) from the last run of each bench at each
+crossing, with ``signoff sim {CONFIG} BENCH --corner CROSSING --samples 0``: the quadrature core and the
+tail DAC extracted from their layouts, the other blocks as schematics. Do not edit it by hand.
+
+The runs print every row of the specification and of the project. A row limited to the typical corner
+(``corners = ["tt"]``, such as detector_trip_typical) binds only there, and is printed here for reading.
 
 .. list-table::
    :header-rows: 1
@@ -79,9 +93,11 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     runs = [(corner, bench) for corner in (args.corner or CROSSINGS) for bench in (args.bench or BENCHES)]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(lambda run: simulate(*run, folder), runs))
+        list(pool.map(lambda run: simulate(*run, folder), runs))
+    # The record holds every crossing and bench, from the last run of each in the folder
+    results = [result(corner, bench, folder) for corner in CROSSINGS for bench in BENCHES]
     write_record(results, args.record)
-    progress(f"wrote {args.record}, {sum(r[2] is None for r in results)} of {len(results)} runs failed")
+    progress(f"wrote {args.record}, {sum(r[2] is None for r in results)} of {len(results)} runs failed or not run")
     return 0
 
 

@@ -8,21 +8,24 @@
 vtunesource vtune_source 0 0.6
 rtune vtune_source vtune 1k
 
-* code 12, near the typical held code, into the interface cells
-vcode code_source 0 {vdd}
-rcode2 code_source code2 50
-rcode3 code_source code3 50
-rcode0 code0 0 50
-rcode1 code1 0 50
-rcode4 code4 0 50
+* Code 12, near the typical held code, straight onto the DAC bits from enable on. The
+* comparator and the interface cells are left out: at a fixed code they do not touch the
+* tanks, and they hold most of the MOS devices.
+vbiton bit_on 0 pwl(0 0 {t_enable} 0 {t_enable+50p} {vdd})
+vbit0 b0 0 0
+vbit1 b1 0 0
+vbit2 b2 bit_on 0
+vbit3 b3 bit_on 0
+vbit4 b4 0 0
 
-xdut vdd 0 vref vtune clk en code0 code1 code2 code3 code4 clk_buf en_buf cmp
-+ i_outp i_outn q_outp q_outn i_p i_n q_p q_n qvco
+xdut vdd 0 vref vtune b0 b1 b2 b3 b4 vpk vrep
++ i_outp i_outn q_outp q_outn i_p i_n q_p q_n qvco_analog
 
-* 1 Gohm from every node to ground keeps the saturated full-scale start-up from collapsing the timestep
-.option method=trap reltol=1e-3 rshunt=1e9
+* 100 Mohm from every node to ground keeps the saturated full-scale start-up from collapsing the
+* timestep (1 Gohm was not enough at ss MOS, 1.08 V, 0 C); it is 10 nA at 1 V, nothing beside the tank
+.option method=trap reltol=1e-3 rshunt=1e8
 .save v(i_outp) v(i_outn) v(q_outp) v(q_outn)
-.tran 2p 30n 0 2p
+.tran 2p 20n 0 2p
 
 .control
 set wr_singlescale

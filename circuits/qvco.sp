@@ -8,14 +8,9 @@
 .include strongarm.sp
 .include cml_buffer.sp
 
-.subckt qvco vdd vss vref vtune clk en code0 code1 code2 code3 code4 clk_buf en_buf cmp i_outp i_outn q_outp q_outn i_p i_n q_p q_n
-
-* The tank nodes are ports only so that a testbench can kick and probe them.
-
-* interface cells
-xclk clk_buf clk vdd vss sg13g2_buf_2
-xen en_buf en vdd vss sg13g2_buf_2
-xbits code0 code1 code2 code3 code4 en_buf b0 b1 b2 b3 b4 vdd vss bit_drivers
+* Oscillator, detector and buffers, driven by the DAC bits. Benches at a fixed code use it
+* alone, since the comparator and the interface cells do nothing there but cost time.
+.subckt qvco_analog vdd vss vref vtune b0 b1 b2 b3 b4 vpk vrep i_outp i_outn q_outp q_outn i_p i_n q_p q_n
 
 * bias and tail current
 xbias vdd vss vref nbias nbias_d nbias_b vbase bias
@@ -29,11 +24,32 @@ xtankq q_p q_n vdd tank_inductor
 * amplitude detector, with a dummy on Q for equal loads
 xdet i_p i_n vref vpk vrep nbias_d vdd vss peak_detector
 xdummy q_p q_n vref vpk_dummy vrep_dummy nbias_d vdd vss peak_detector
-xcmp clk_buf vpk vrep cmp vdd vss strongarm
 
 * output buffers
 xbufi i_p i_n i_outp i_outn nbias_b vdd vss cml_buffer
 xbufq q_p q_n q_outp q_outn nbias_b vdd vss cml_buffer
+
+* estimated wiring of the routed nets
+xwpk vpk vss cparasitic c=5f
+xwrep vrep vss cparasitic c=5f
+xwvb vbase vss cparasitic c=20f
+xwnb nbias vss cparasitic c=20f
+.ends qvco_analog
+
+.subckt qvco vdd vss vref vtune clk en code0 code1 code2 code3 code4 clk_buf en_buf cmp i_outp i_outn q_outp q_outn i_p i_n q_p q_n
+
+* The tank nodes are ports only so that a testbench can kick and probe them.
+
+* interface cells
+xclk clk_buf clk vdd vss sg13g2_buf_2
+xen en_buf en vdd vss sg13g2_buf_2
+xbits code0 code1 code2 code3 code4 en_buf b0 b1 b2 b3 b4 vdd vss bit_drivers
+
+* oscillator, detector and buffers
+xana vdd vss vref vtune b0 b1 b2 b3 b4 vpk vrep i_outp i_outn q_outp q_outn i_p i_n q_p q_n qvco_analog
+
+* comparator of the calibration
+xcmp clk_buf vpk vrep cmp vdd vss strongarm
 
 * estimated wiring of the routed nets
 xwclk clk_buf vss cparasitic c=20f
@@ -43,9 +59,5 @@ xwb1 b1 vss cparasitic c=12f
 xwb2 b2 vss cparasitic c=15f
 xwb3 b3 vss cparasitic c=20f
 xwb4 b4 vss cparasitic c=30f
-xwpk vpk vss cparasitic c=5f
-xwrep vrep vss cparasitic c=5f
 xwcmp cmp vss cparasitic c=5f
-xwvb vbase vss cparasitic c=20f
-xwnb nbias vss cparasitic c=20f
 .ends qvco

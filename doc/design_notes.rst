@@ -40,6 +40,8 @@ Simulation
 
 **Timestep collapse on the extracted core.** With the re-centred tank on the extracted core, the system and tune benches at tt stopped with "timestep too small" at 9.8 ns in a switching HBT, during the full-scale start-up (the CI run before this fix). A 14 ns development run of the same deck finished with any one of four changes: gear integration, xmu=0.4, relaxed chgtol and abstol, or rshunt=1e9. The decks now set rshunt=1e9, 1 GΩ from every node to ground, which loads no node of the circuit measurably and leaves the integration as it was.
 
+**Timestep collapse at ss, 1.08 V, 0 °C.** With rshunt=1e9, the system and tune benches at ss MOS, 1.08 V, 0 °C with typical passives and HBTs (the cold_slow crossing) stopped with "timestep too small" at 18.05 ns in the same switching HBT, and the power-up run at the slow corner stopped at 1013.05 ns, 7.3 ns after ``en``. Both happen in the full-scale start-up, with the tank at 0.63 to 1.59 V single-ended and the switching device's base-collector junction forward biased by 0.72 V, each at one of the 50 ps steps of the held noise current. In development runs of the failing deck to 19 ns, rshunt=1e8, rshunt=1e7 and gmin=1e-10 each got past 18.05 ns, and rshunt=1e9 with itl4=100 did not. Gear integration and xmu=0.4 finished the whole 100 ns run too, but gave held codes of 13 (gear) and 16 (xmu=0.4) on the same deck. Both damp a resonance numerically, xmu=0.4 by several per cent a cycle at 2 ps steps, so neither was taken. The decks now set rshunt=1e8: 10 nA at 1 V from each node, against about 400 Ω of tank loss and microamperes in every bias branch.
+
 **First planted fault crashed.** The first fault reversed the coupling into core Q. The cores then start in the other sequence, and ngspice stopped at 17.5 ns with the same timestep failure, which the fault check cannot count as a catch. The planted fault now swaps the Q buffer's outputs, a wiring slip that reverses the sequence at the outputs while the cores run as in the nominal circuit.
 
 Tail DAC and bias

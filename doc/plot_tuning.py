@@ -14,7 +14,7 @@ CORNERS = ["slow", "tt", "fast"]
 
 
 def figures(log):
-    """Frequency and tank I amplitude at each control point, from the tune bench's post log."""
+    """Frequency and tank I amplitude at each control point, from the tune bench's log."""
     text = log.read_text()
     frequency = [float(value) for value in re.findall(r"(?m)^f_ghz = (\S+)$", text)]
     amplitude = [float(value) for value in re.findall(r"(?m)^amp_v = (\S+)$", text)][::2]
@@ -28,7 +28,7 @@ def main(run_folder="build/signoff/qvco", output="doc/tuning.png"):
 
     # Plot each corner
     for corner in CORNERS:
-        log = Path(run_folder, "spec/tune", corner, "post.log")
+        log = Path(run_folder, "spec/tune", corner, "command.log")
         print(f"reading {log}", file=sys.stderr)
         frequency, amplitude = figures(log)
         top.plot(CONTROL_V, frequency, "o-", label=corner)
@@ -41,7 +41,7 @@ def main(run_folder="build/signoff/qvco", output="doc/tuning.png"):
     bottom.set_ylabel("tank I amplitude (V)")
     bottom.set_xlabel("vtune (V)")
     top.legend()
-    top.set_title("tune bench, schematic (doc/plot_tuning.py)", fontsize=9)
+    top.set_title("tune bench, extracted core (doc/plot_tuning.py)", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
     print(f"wrote {output}", file=sys.stderr)
