@@ -53,7 +53,8 @@ xout_wire out 0 cparasitic c=5f
 aout [out] [out_digital] out_bridge
 .model out_bridge adc_bridge(in_low=0.4 in_high=0.8 rise_delay=20p fall_delay=20p)
 
-.option method=gear reltol=1e-4
+* Trapezoidal at reltol=1e-3 gave the same trip as gear at 1e-4 (0.3962 V at tt) in two thirds of the time
+.option method=trap reltol=1e-3
 .tran 2p 62n
 
 .control

@@ -42,6 +42,8 @@ Simulation
 
 **Timestep collapse at ss, 1.08 V, 0 °C.** With rshunt=1e9, the system and tune benches at ss MOS, 1.08 V, 0 °C with typical passives and HBTs (the cold_slow crossing) stopped with "timestep too small" at 18.05 ns in the same switching HBT, and the power-up run at the slow corner stopped at 1013.05 ns, 7.3 ns after ``en``. Both happen in the full-scale start-up, with the tank at 0.63 to 1.59 V single-ended and the switching device's base-collector junction forward biased by 0.72 V, each at one of the 50 ps steps of the held noise current. In development runs of the failing deck to 19 ns, rshunt=1e8, rshunt=1e7 and gmin=1e-10 each got past 18.05 ns, and rshunt=1e9 with itl4=100 did not. Gear integration and xmu=0.4 finished the whole 100 ns run too, but gave held codes of 13 (gear) and 16 (xmu=0.4) on the same deck. Both damp a resonance numerically, xmu=0.4 by several per cent a cycle at 2 ps steps, so neither was taken. The decks now set rshunt=1e8: 10 nA at 1 V from each node, against about 400 Ω of tank loss and microamperes in every bias branch.
 
+**CI over its CPU budget.** The whole CI run on the extracted core took 17380 s of user CPU (290 CPU-minutes, 50 minutes of wall time on 8 cores) against the budget of 180 CPU-minutes. The bit drivers, the buffers and the extracted wiring had made every whole-circuit nanosecond dearer, and the iq bench, the code bench's five static runs and the tune bench's sweep all simulated the comparator and the interface cells, which hold about three quarters of the MOS devices but do nothing at a held code. Fix, with no sample or corner cut: the benches at a held code (iq, the code bench's static runs and the tune bench's sweep) now run ``qvco_analog``, the oscillator with its detector and buffers, with the code put straight onto the DAC bits at enable; the code and tune benches stop their search at 73 ns, just after the code is held at 70.5 ns; the static runs last 16 ns and the sweep's points 13 ns, read over their last 5 ns, and the iq bench 20 ns, read from 12 ns. The detector bench moved from gear integration at reltol=1e-4 to trapezoidal at 1e-3, which gave the same trip (0.39616 V against 0.39617 V) in 31 s of CPU against 48 s; the dac bench stays on gear, since its settling figure moved from 19.1 ns to 23.6 ns under the same change. In runs at tt (``signoff sim signoff/qvco.toml BENCH --corner tt --samples 0``, user CPU) the iq bench went from 74 s to 27 s, the code bench from 564 s to 261 s and the tune bench from 464 s to 267 s. Their figures moved by less than 1 mV and 0.3 MHz (held code 11, error 0 LSB, band 9.176 to 10.940 GHz), and the I/Q error from 0.019 to 0.029 degrees.
+
 **First planted fault crashed.** The first fault reversed the coupling into core Q. The cores then start in the other sequence, and ngspice stopped at 17.5 ns with the same timestep failure, which the fault check cannot count as a catch. The planted fault now swaps the Q buffer's outputs, a wiring slip that reverses the sequence at the outputs while the cores run as in the nominal circuit.
 
 Tail DAC and bias
@@ -87,7 +89,9 @@ Detector and comparator
 Crossings
 ---------
 
-These runs were made once outside CI with ``signoff sim benches/offline.toml BENCH --corner CROSSING``, on the whole circuit with the drawn cells extracted. ``make crossings`` runs every block's bench at every crossing and writes doc/crossings.rst, but it has not yet run whole, so the figures below are the only crossing records.
+``make crossings`` runs the dac, detector, iq, system and tune benches once at each of five crossings with ``signoff sim benches/offline.toml BENCH --corner CROSSING --samples 0``, with the drawn cells extracted, and writes the page Corner crossings from its logs. Its first whole run stopped in the system and tune benches at ss, 1.08 V, 0 °C with typical passives (the timestep note under Simulation). After that fix all 25 runs finished. Every system row is met at every crossing, the band keeps 1.8 % of margin above 10.3 GHz where it is lowest (ff MOS, fast HBTs, wcs passives, 1.32 V, 85 °C: 8.93 to 10.48 GHz) and 2.6 % below 9.7 GHz where it is highest (ss MOS, slow HBTs, bcs passives, 1.08 V, 0 °C: 9.45 to 11.29 GHz), and only the amplitude over the control range misses, as at the three corners, up to 0.64 V at ff, 1.32 V, 0 °C. The detector trips from 0.374 V to 0.416 V over the crossings, lowest with ff MOS, fast HBTs and wcs passives at 1.32 V, 85 °C, within one LSB of 0.4 V but 4 mV from its edge. The peak collector-emitter voltage is highest at ff, 1.32 V, 0 °C with fast HBTs, 1.42 V, and the buffer's base-collector voltage 0.35 V there.
+
+The table below keeps the single runs made before ``make crossings`` ran whole, with their failures.
 
 .. list-table::
    :header-rows: 1

@@ -54,12 +54,12 @@ First review
      - At the plan's upper cost per run, CI overruns its 180 CPU-minute budget.
      - minor
      - One run of each bench is timed and recorded, and decks are kept short without cutting samples or corners.
-     - the CPU table in the design notes
+     - CPU cost, measured on the whole CI run
    * - R9
      - The tail DAC's ports could not turn a gate off.
      - minor
      - Drain switches driven by true bits, gated with ``en`` by kit and-gates.
-     - LVS of the drawn tail DAC (not drawn yet, listed as pending)
+     - LVS of the drawn tail DAC (signoff/core.toml and signoff/qvco.toml)
 
 Second review
 -------------
@@ -81,8 +81,8 @@ Second review
    * - S2
      - Peak collector-emitter voltage was never checked cold with a high tail current (0 °C, 1.32 V, fast MOS, low resistors), where full scale is largest and the swing clamps latest.
      - serious
-     - Diode-connected HBTs across each tank now clamp the full-scale swing to about 0.9 V differential. The crossing was run once outside CI. With slow HBTs the peak is 1.32 V and every system figure is met. With fast HBTs ngspice stopped at 12.5 ns with a timestep failure, so that case stands in the pending list.
-     - ``system.vce_peak_v`` at every corner, the crossing run in the design notes
+     - Diode-connected HBTs across each tank now clamp the full-scale swing to about 0.9 V differential. The crossing was run once outside CI. With slow HBTs the peak was 1.32 V and every system figure met. With fast HBTs ngspice first stopped at 12.5 ns with a timestep failure; on the extracted core the run finishes, with a peak of 1.42 V and every system row met.
+     - ``system.vce_peak_v`` at every corner, the crossing ff, 1.32 V, 0 °C with bcs passives and HBTs in Corner crossings
    * - S3
      - An enable raised before nbias has settled runs the search on collapsed tails, so every trial reads low and code 31 is held for good.
      - serious
@@ -136,8 +136,8 @@ The first landing was read as netlists and as waveforms of its system and tune b
    * - T6
      - The system run at 0 °C, 1.32 V, fast MOS, low resistors and fast HBTs stopped with a timestep failure.
      - serious
-     - The run now finishes with every system row met (settle 45.8 ns, 0.43 V, peak Vce 1.40 V). It was not isolated which change cured it (the buffer's saturation, the coupled inductor or the drawn DAC).
-     - the crossing runs in the design notes
+     - The run now finishes with every system row met (settle 55.6 ns, 0.457 V, peak Vce 1.42 V on the extracted core). It was not isolated which change cured it (the buffer's saturation, the coupled inductor or the drawn DAC). ``make crossings`` runs the dac, detector, iq, system and tune benches at five crossings; in its first whole run the system and tune benches stopped at ss, 1.08 V, 0 °C with typical passives, until every node got 100 MΩ to ground, and all 25 runs now finish.
+     - Corner crossings, written by ``make crossings``
    * - T7
      - The amplitude moves 0.49 to 0.63 V over the control range at the slow corner with the code held.
      - minor

@@ -86,13 +86,13 @@ make test
 
 | folder | holds |
 | --- | --- |
-| circuits/ | one subcircuit a file, and qvco.sp, which joins them with the kit's interface cells |
+| circuits/ | one subcircuit a file, and qvco.sp, which joins them: qvco_analog is the oscillator with its detector and buffers, and qvco adds the comparator and the kit's interface cells |
 | layout/ | klayout.db scripts of the quad core and tail DAC, their extraction configuration and the finger merge |
-| benches/ | testbench decks, the next-stage model, the logic's cosimulation fragment, the held-code command, and the runs outside CI (crossings and power-up, `make crossings` and `make powerup`) |
+| benches/ | testbench decks, the next-stage model, the logic's cosimulation fragment, the held-code and tuning commands, and the runs outside CI (crossings and power-up, `make crossings` and `make powerup`) |
 | rtl/ | amp_cal.sv, the calibration search |
-| qvco/ | measurements (Python) |
+| qvco/ | measurements, and the decks of the command benches (Python) |
 | tests/ | pytest cases and planted faults |
 | signoff/ | qvco.toml (whole circuit), core.toml (drawn core), the locked limits and the pending list |
-| doc/ | design review, design notes, CPU cost, and the plots with their generators |
+| doc/ | design review, design notes, the crossings' record, CPU cost, and the plots with their generators |
 
 The design follows the parallel-coupled quadrature oscillator of T. H. Teo, Y.-Z. Xiong, J. S. Fu and E. L. Tan, "LC oscillator design at 10-GHz using substrate capacitance with scalable varactor parameters extraction technique" (Section II).
