@@ -1,7 +1,7 @@
 CPU cost
 ========
 
-Every bench runs one ngspice thread a simulation. The table gives the CPU time of one run of each bench at the typical corner, measured with ``/usr/bin/time`` around ``signoff sim signoff/qvco.toml BENCH --corner tt --samples 0`` on the 8-core development machine. The times include the tool's own work and the measurement scripts.
+Every bench runs one ngspice thread a simulation. The table gives the user CPU time of one run of each bench at the typical corner, measured with ``/usr/bin/time`` around ``signoff sim signoff/qvco.toml BENCH --corner tt --samples 0`` (``signoff/core.toml`` for the core bench) on the 8-core development machine, with other runs sharing it. The times include the tool's own work and the measurement scripts. The quadrature core and the tail DAC are simulated from their extracted netlists with the fingers merged.
 
 .. list-table::
    :header-rows: 1
@@ -10,40 +10,45 @@ Every bench runs one ngspice thread a simulation. The table gives the CPU time o
      - Simulated
      - CPU time of one run
      - Runs in CI
-     - CPU time in CI
+     - CPU time in CI, estimated from the run at tt
    * - system
      - 100 ns, whole circuit with the logic in Icarus
-     - 232 s
+     - 265 s
      - 3 corners, and once more for the planted fault
-     - 15.5 min
+     - 17.7 min
    * - code
-     - the system run, then five static runs of 25 ns
-     - 481 s
+     - the search to 73 ns on the whole circuit, then five runs of 16 ns at fixed codes on the oscillator, detector and buffers alone
+     - 261 s
      - 3 corners
-     - 24.1 min
+     - 13.1 min
    * - tune
-     - 175 ns, the trim and five control points
-     - 404 s
+     - the search to 73 ns on the whole circuit, then a 71 ns sweep of five control points at the held code on the oscillator, detector and buffers alone
+     - 267 s
      - 3 corners
-     - 20.2 min
+     - 13.4 min
    * - iq
-     - 30 ns at a fixed code, no logic
-     - 70 s
+     - 20 ns at code 12 on the oscillator, detector and buffers alone
+     - 27 s
      - 20 mismatch samples at tt
-     - 23.3 min
+     - 9.0 min
    * - detector
      - 62 ns, detector and comparator with a searched amplitude
-     - 34 s
+     - 31 s
      - 3 corners and 20 mismatch samples at tt
-     - 13.1 min
+     - 11.9 min
    * - dac
-     - two step transients of the tail DAC and bias
-     - 23 s
+     - two step transients of the tail DAC and bias, gear integration
+     - 44 s
      - 3 corners
-     - 1.2 min
+     - 2.2 min
+   * - core
+     - 30 ns of both drawn cores, their tanks and the drawn DAC at a fixed code
+     - 30 s
+     - 3 corners (signoff/core.toml)
+     - 1.5 min
 
-The sum is about 97 CPU-minutes, against the budget of 180 CPU-minutes for the whole CI. The longest single run is the code bench, which runs its six simulations one after another.
+The estimates add up to about 69 CPU-minutes. The whole run of ``.ci/run`` on a clean clone of commit 92fe4c9, with an empty HOME, on the same 8-core machine, took 4101 s of user CPU and 34 s of system CPU (69 CPU-minutes against the budget of 180), and 881 s of wall time. ``signoff run signoff/qvco.toml`` took 4002 s of user CPU and 837 s of wall time, of which its spec check took 605 s and its fault check 232 s; ``signoff run signoff/core.toml`` took 82 s of user CPU and 27 s of wall time, with DRC, LVS and extraction of both drawn cells. The installs and the measurement tests took the rest. The Makefile prints the CPU time of each sign-off run. On a 2-core machine the same CPU time would take about 35 minutes.
 
-One whole run of ``.ci/run`` on a clean clone, on the same 8-core machine, took 964 s of wall time: the sign-off's spec check took 729 s and its fault check 227 s, and the installs and the measurement tests took the rest. On a 2-core machine the same CPU time would take about 50 minutes.
+The run before this one, on the first drawn core, took 17380 s of user CPU (290 CPU-minutes) and 50 minutes of wall time. The design notes (Simulation, CI over its CPU budget) give the cause and the fix, with no sample count or corner cut.
 
-The whole-circuit transient costs about 2.3 s of CPU for each simulated nanosecond, with 2 ps steps and trapezoidal integration. ngspice's own accounting of a 10 ns run puts over 80 % of the time in loading the matrix, that is in evaluating the device models. The core with ideal tails and its buffers runs about 14 times faster, so most of the cost lies in the PSP MOS devices of the tail DAC, the bias, the interface cells and the comparator.
+The whole-circuit transient costs about 2.6 s of CPU for each simulated nanosecond, with 2 ps steps and trapezoidal integration, and the oscillator with its detector and buffers alone about 1.2 s, because the comparator and the interface cells hold about three quarters of the MOS devices. ngspice's own accounting of a 10 ns run puts over 80 % of the time in loading the matrix, that is in evaluating the device models.

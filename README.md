@@ -23,30 +23,30 @@ thuja-qvco is a 10 GHz quadrature LC oscillator for the clock-recovery loop of a
 
 ## Results
 
-The quadrature core and the tail DAC are drawn (layout/), clean in DRC and matched in LVS, and every bench of `signoff/qvco.toml` simulates their extracted netlists (capacitance only, with Magic's fingers merged back into the schematic's devices by layout/merge_fingers.py). The other blocks are simulated as schematics with junction areas and estimated wire loads. The extracted column comes from one `signoff run signoff/qvco.toml` in CI on this commit's tree, at the typical corner (tt, 1.2 V, 27 °C), and the run column names its bench, which `signoff sim signoff/qvco.toml BENCH --corner tt` repeats. The schematic column is the first landing's, from the same benches on the undrawn core. The model is not built yet.
+The quadrature core and the tail DAC are drawn (layout/), clean in DRC and matched in LVS, and every bench of `signoff/qvco.toml` simulates their extracted netlists (capacitance only, with Magic's fingers merged back into the schematic's devices by layout/merge_fingers.py). The other blocks are simulated as schematics with junction areas and estimated wire loads. The extracted column comes from the whole CI run of this session (`.ci/run` on a clean clone of commit 92fe4c9, whose circuits and benches this tree keeps), at the typical corner (tt, 1.2 V, 27 °C), and the run column names its bench, which `signoff sim signoff/qvco.toml BENCH --corner tt` repeats. The schematic column is the first landing's, from the same benches on the undrawn core. The model is not built yet.
 
 | figure | schematic, first landing | extracted core | limit | run |
 | --- | --- | --- | --- | --- |
 | I/Q lag at the buffer outputs | 90.04 deg | 89.99 deg | 80 to 100 deg | system |
 | I/Q phase error, nominal | 0.04 deg | 0.01 deg | at most 3 deg | system |
 | settling time from enable, 0.3 to 0.5 V | 35.8 ns | 35.4 ns | at most 80 ns | system |
-| differential peak amplitude after trim, I and Q | 0.447 V | 0.408 V | 0.3 to 0.5 V | system |
+| differential peak amplitude after trim, I and Q | 0.447 V | 0.407 V | 0.3 to 0.5 V | system |
 | held code | 14 | 11 | | system |
 | held code less the lowest code reaching 0.4 V | +1 LSB | 0 LSB | -1 to +1 LSB | code |
 | amplitude at code 31 | 0.88 V | 0.96 V | | code |
 | supply current after calibration | 8.43 mA | 7.39 mA | at most 16 mA | system |
-| peak collector-emitter voltage from enable on | 1.21 V | 1.39 V | at most 1.5 V | system |
-| DAC bit skew, slowest bit edge | | 0.018 ns, 0.095 ns | at most 0.2 ns, 0.3 ns | system |
+| peak collector-emitter voltage from enable on | 1.21 V | 1.38 V | at most 1.5 V | system |
+| DAC bit skew, slowest bit edge | | 0.018 ns, 0.094 ns | at most 0.2 ns, 0.3 ns | system |
 | buffer input forward base-collector voltage | | 0.30 V | at most 0.4 V | system |
 | frequency at vtune 0.6 V | 9.56 GHz | 9.41 GHz | | system |
 | tuning range, vtune 0 to 1.2 V | 9.31 to 10.89 GHz | 9.18 to 10.94 GHz | covers 9.7 to 10.3 GHz | tune |
 | I/Q lag of the drawn core alone | | 89.98 deg | 80 to 100 deg | core (signoff/core.toml) |
 
-At the slow corner (ss, 1.08 V, 0 °C, resistors, capacitors and HBTs wcs) and the fast corner (ff, 1.32 V, 85 °C, bcs), the same run gives lags of 89.98 and 89.99 degrees, amplitudes of 0.408 V and 0.446 V, settling in 36.9 ns and 55.6 ns, peak collector-emitter voltages of 1.36 V and 1.33 V, and bands of 8.97 to 10.51 GHz and 9.40 to 11.17 GHz (extracted core). The held code is 0 LSB from the lowest code reaching 0.4 V at all three corners. The design notes record the crossings that were run once outside CI. The amplitude over the control range, the detector's dependence on the tank's common mode, and every part of the specification that is not built yet (the Python model and phase-noise estimate, the logic testbench, the OpenROAD flow and the datasheet) stand in `signoff/pending` with their reasons.
+At the slow corner (ss, 1.08 V, 0 °C, resistors, capacitors and HBTs wcs) and the fast corner (ff, 1.32 V, 85 °C, bcs), the same run gives lags of 89.98 and 89.99 degrees, amplitudes of 0.407 V and 0.445 V, settling in 37.0 ns and 55.6 ns, peak collector-emitter voltages of 1.37 V and 1.33 V, and bands of 8.97 to 10.51 GHz and 9.40 to 11.17 GHz (extracted core). The held code is 0 LSB from the lowest code reaching 0.4 V at all three corners. Over 20 fixed-seed mismatch samples at tt the I/Q error's mean plus three sigmas is 4.96 degrees against the limit of 5 (the stretch goal of 1.5 is missed), and one sample alone reaches 5.04 degrees. The page Corner crossings records `make crossings`, one run of the dac, detector, iq, system and tune benches at five crossings of the specification's ranges, and the design notes give its summary. The amplitude over the control range, the detector's dependence on the tank's common mode, and every part of the specification that is not built yet (the Python model and phase-noise estimate, the logic testbench, the OpenROAD flow and the datasheet) stand in `signoff/pending` with their reasons.
 
 ![Frequency and amplitude over the control range at three corners](doc/tuning.png)
 
-The plot shows the tune bench of the first landing at the three corners (schematic). It is made by `make plots` from the sign-off run's logs, which also draws the layout pictures below.
+The plot shows the tune bench at the three corners on the extracted core, from the same CI run. It is made by `make plots` from the sign-off run's logs, which also draws the layout pictures below.
 
 ![Drawn quadrature core](doc/quad_core.png)
 
