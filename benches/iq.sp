@@ -21,8 +21,8 @@ vbit4 b4 0 0
 xdut vdd 0 vref vtune b0 b1 b2 b3 b4 vpk vrep
 + i_outp i_outn q_outp q_outn i_p i_n q_p q_n qvco_analog
 
-* 100 Mohm from every node to ground keeps the saturated full-scale start-up from collapsing the
-* timestep (1 Gohm was not enough at ss MOS, 1.08 V, 0 C); it is 10 nA at 1 V, nothing beside the tank
+* 100 Mohm from every node to ground helps the saturated full-scale start-up past timestep
+* failures; it is 10 nA at 1 V, nothing beside the tank
 .option method=trap reltol=1e-3 rshunt=1e8
 .save v(i_outp) v(i_outn) v(q_outp) v(q_outn)
 .tran 2p 20n 0 2p

@@ -15,8 +15,8 @@ xdut vdd 0 vref vtune clk en code0 code1 code2 code3 code4 clk_buf en_buf cmp
 + i_outp i_outn q_outp q_outn i_p i_n q_p q_n qvco
 
 * Keep only the last 110 ns, because the whole record at 2 ps would be several hundred MB
-* 100 Mohm from every node to ground keeps the saturated full-scale start-up from collapsing the
-* timestep (1 Gohm was not enough at ss MOS, 1.08 V, 0 C); it is 10 nA at 1 V, nothing beside the tank
+* 100 Mohm from every node to ground helps the saturated full-scale start-up past timestep
+* failures; it is 10 nA at 1 V, nothing beside the tank
 .option method=trap reltol=1e-3 rshunt=1e8
 .save v(i_p) v(i_n) v(q_p) v(q_n) v(i_outp) v(i_outn) v(q_outp) v(q_outn) v(en) i(vsupply)
 .save v(xdut.xana.ti_sw) v(xdut.xana.ti_cpl) v(xdut.xana.tq_sw) v(xdut.xana.tq_cpl)

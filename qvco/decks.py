@@ -89,7 +89,7 @@ def run_and_write(stop_ns, saved, data):
     lets = "\n".join(f"let {name} = {vector}" for name, vector in saved.items())
     vectors = " ".join(saved.values())
     return f"""
-* 100 Mohm from every node to ground keeps the saturated full-scale start-up from collapsing the timestep
+* 100 Mohm from every node to ground helps the saturated full-scale start-up past timestep failures
 .option method=trap reltol=1e-3 rshunt=1e8
 .save {vectors}
 .tran 2p {stop_ns}n 0 2p
