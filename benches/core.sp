@@ -34,10 +34,10 @@ ikickq q_p q_n pwl(0 0 1.3n 0 1.31n 200u 1.32n 0)
 ikicki i_p i_n pwl(0 0 1.335n 0 1.345n 200u 1.355n 0)
 
 * tank noise, as in the whole-circuit benches
-inoiseip i_p 0 dc 0 trrandom(2 50p 17p 1.0u 0)
-inoisein i_n 0 dc 0 trrandom(2 50p 17p 1.0u 0)
-inoiseqp q_p 0 dc 0 trrandom(2 50p 17p 1.0u 0)
-inoiseqn q_n 0 dc 0 trrandom(2 50p 17p 1.0u 0)
+inoiseip i_p 0 dc 0 trrandom(2 50p 0 1.0u 0)
+inoisein i_n 0 dc 0 trrandom(2 50p 0 1.0u 0)
+inoiseqp q_p 0 dc 0 trrandom(2 50p 0 1.0u 0)
+inoiseqn q_n 0 dc 0 trrandom(2 50p 0 1.0u 0)
 
 * 100 Mohm from every node to ground helps the saturated full-scale start-up past timestep
 * failures; it is 10 nA at 1 V, nothing beside the tank

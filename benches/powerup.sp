@@ -4,7 +4,7 @@
 .include logic.inc
 
 * Supplies valid at 10 ns, en 1 us later at the first clock edge plus 0.2 ns
-.param t_supply=10n t_enable=1010.7n
+.param t_supply=10n t_enable=1010.7n t_noise=17p
 .include sources.inc
 
 * varactor control through 1 kohm
@@ -30,10 +30,7 @@ set wr_singlescale
 set wr_vecnames
 run
 meas tran nbias_before_enable find v(xdut.xana.nbias) at=1010n
-meas tran nbias_earlier find v(xdut.xana.nbias) at=1000n
-let nbias_drift_mv = 1000 * (nbias_before_enable - nbias_earlier)
 echo "nbias_v = $&nbias_before_enable"
-echo "nbias_drift_mv = $&nbias_drift_mv"
 let ip = v(i_p)
 let in = v(i_n)
 let qp = v(q_p)

@@ -26,10 +26,10 @@ ikicki i_p i_n pwl(0 0 {t_enable+0.335n} 0 {t_enable+0.345n} 200u {t_enable+0.35
 * Tank noise of 6.4 pA/rtHz, from 4kT/R with R about 400 ohm, as a held random current in
 * 50 ps steps. The rms of 1.0 uA includes the hold's loss of 4 dB at 10 GHz. Shorter steps
 * put a breakpoint every few timesteps and stalled ngspice in the saturated full-scale start-up.
-* The steps start 17 ps late, off the 5 ps grid of every other source's corners: a noise step that
-* fell on the end of a clock edge made two breakpoints a rounding error apart, and ngspice stopped
-* with a timestep of 2.5e-24 s.
-inoiseip i_p 0 dc 0 trrandom(2 50p 17p 1.0u 0)
-inoisein i_n 0 dc 0 trrandom(2 50p 17p 1.0u 0)
-inoiseqp q_p 0 dc 0 trrandom(2 50p 17p 1.0u 0)
-inoiseqn q_n 0 dc 0 trrandom(2 50p 17p 1.0u 0)
+* A deck sets t_noise, the start of the steps. A step on the end of a clock edge can make two
+* breakpoints a rounding error apart, where ngspice stops with a timestep of 2.5e-24 s; the
+* power-up deck met one, and starts its steps 17 ps late, off the 5 ps grid of the other corners.
+inoiseip i_p 0 dc 0 trrandom(2 50p {t_noise} 1.0u 0)
+inoisein i_n 0 dc 0 trrandom(2 50p {t_noise} 1.0u 0)
+inoiseqp q_p 0 dc 0 trrandom(2 50p {t_noise} 1.0u 0)
+inoiseqn q_n 0 dc 0 trrandom(2 50p {t_noise} 1.0u 0)

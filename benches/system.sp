@@ -2,7 +2,7 @@
 .include ../circuits/qvco.sp
 .include next_stage.sp
 .include logic.inc
-.param t_enable=5.7n t_supply=0
+.param t_enable=5.7n t_supply=0 t_noise=0
 .include sources.inc
 
 * varactor control through 1 kohm

@@ -61,7 +61,7 @@ def deck(folder, name, body, vtune=TRIM_VTUNE):
         f'.include "{netlist}"',
         project_file("circuits/qvco.sp"),
         project_file("benches/next_stage.sp"),
-        f".param t_enable={ENABLE_NS}n t_supply=0",
+        f".param t_enable={ENABLE_NS}n t_supply=0 t_noise=0",
         project_file("benches/sources.inc"),
         vtune,
         "rtune vtune_source vtune 1k",
