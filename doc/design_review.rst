@@ -86,8 +86,8 @@ Second review
    * - S3
      - An enable raised before nbias has settled runs the search on collapsed tails, so every trial reads low and code 31 is held for good.
      - serious
-     - The port table asks for 1 µs from valid vdd and vref to ``en``. A power-up run of the bias block at the slow corner settles nbias within 1 % in 0.51 µs. The whole-circuit run from a supply ramp is not built yet and stands in the pending list.
-     - the bias power-up run in the design notes
+     - The port table asks for 1 µs from valid vdd and vref to ``en``. A power-up run of the bias block at the slow corner settles nbias within 1 % in 0.51 µs. The whole circuit, run from a supply ramp at the slow corner with ``en`` 1 µs after the supplies, has nbias within 0.01 mV of its operating point at ``en`` and holds code 15 in 37.03 ns, as the slow system bench does.
+     - ``make powerup``, recorded in the design notes (Power-up time)
    * - S4
      - No mismatch run covered the detector, replica and comparator that set the held code, so a comparator with a large offset would pass every row.
      - serious
@@ -146,8 +146,8 @@ The first landing was read as netlists and as waveforms of its system and tune b
    * - T8
      - The 59 pF nbias reservoir is about 39,000 µm² of cap_cmim and sets a 0.5 µs power-up.
      - minor
-     - None yet, because the bias block is not drawn.
-     - the power-up deck (not run yet)
+     - None yet, because the bias block is not drawn. The whole-circuit power-up run shows the 1 µs of the port table is enough at the slow corner, so the reservoir stays as it is until the bias block is drawn.
+     - ``make powerup``, recorded in the design notes (Power-up time)
 
 Review of the detector change
 -----------------------------
