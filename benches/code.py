@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from qvco import measure
-from qvco.decks import held_code, run_and_write, deck, search, simulate
+from qvco.decks import held_code, run_and_write, deck, progress, search, simulate
 
 # A held code settles within 10 ns of enable on the extracted core; the amplitude is read over the last 5 ns
 STATIC_NS = 16.0
@@ -25,7 +25,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
         held = search("code", folder)
-        print(f"code: held code {held}", file=sys.stderr, flush=True)
+        progress("code", f"held code {held}")
         codes = [code for code in range(held - 2, held + 2) if 0 <= code <= FULL_SCALE]
         amplitudes = {code: static_amplitude(folder, code) for code in codes}
         full = amplitudes[FULL_SCALE] if FULL_SCALE in amplitudes else static_amplitude(folder, FULL_SCALE)

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from qvco import measure
-from qvco.decks import held_code, run_and_write, deck, search, simulate
+from qvco.decks import held_code, run_and_write, deck, progress, search, simulate
 
 # Control points in volts
 POINTS = [0.0, 0.3, 0.6, 0.9, 1.2]
@@ -36,7 +36,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
         held = search("tune", folder)
-        print(f"tune: held code {held}", file=sys.stderr, flush=True)
+        progress("tune", f"held code {held}")
         saved = {"ip": "v(i_p)", "in": "v(i_n)", "qp": "v(q_p)", "qn": "v(q_n)",
                  "oip": "v(i_outp)", "oin": "v(i_outn)"}
         stop = FIRST_NS + (len(POINTS) - 1) * POINT_NS
