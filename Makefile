@@ -9,7 +9,7 @@ TIME ?= /usr/bin/time
 CONFIGS := $(wildcard signoff/*.toml)
 DRAWN := quad_core tail_dac
 
-.PHONY: all setup rtl layout merged test pytest signoff system plots crossings powerup clean
+.PHONY: all setup rtl layout merged test pytest signoff system logic flow plots crossings powerup clean
 .SECONDARY:
 
 all: rtl layout merged
@@ -46,6 +46,14 @@ build/merged/%.spice: build/extracted/%.spice layout/merge_fingers.py
 # whole oscillator at the typical corner
 system: all
 	$(SIGNOFF) sim signoff/qvco.toml system --corner tt
+
+# logic testbench and reset test in Icarus
+logic:
+	$(PYTHON) benches/rtl.py
+
+# stock OpenROAD flow of amp_cal, at the slow and fast corners
+flow:
+	$(PYTHON) benches/flow.py
 
 # measurement tests, then sign-off of every configuration
 test: all pytest signoff
