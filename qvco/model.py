@@ -1,0 +1,296 @@
+"""Oscillator model"""
+
+import re
+
+import numpy as np
+from scipy.optimize import curve_fit
+
+BOLTZMANN = 1.380649e-23
+CELSIUS = 273.15
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+class ModelError(Exception):
+    pass
+
+
+def checked(name, values, positive=False, size=None):
+    """Values as a float array, or a clear error when they are missing or garbled."""
+    if values is None:
+        raise ModelError(f"{name} is missing")
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} is not numeric: {values!r}") from None
+    if array.size == 0:
+        raise ModelError(f"{name} is empty")
+    if not np.all(np.isfinite(array)):
+        raise ModelError(f"{name} holds a value that is not finite")
+    if positive and np.any(array <= 0):
+        raise ModelError(f"{name} must be positive, got {array.min():g}")
+    if size is not None and array.size < size:
+        raise ModelError(f"{name} has {array.size} values, at least {size} needed")
+    return array
+
+
+def kelvin(celsius):
+    return float(checked("temperature", celsius)) + CELSIUS
+
+
+# Varactor
+
+def tanh_capacitance(voltage, cm0, cm1, vm0, vm1):
+    """C = Cm0 + Cm1 tanh((V - Vm0) / Vm1)"""
+    return cm0 + cm1 * np.tanh((np.asarray(voltage, dtype=float) - vm0) / vm1)
+
+
+def fit_tanh(voltage, capacitance):
+    """Cm0, Cm1, Vm0 and Vm1 of one curve, with Vm1 positive."""
+    voltage = checked("varactor voltage", voltage, size=5)
+    capacitance = checked("varactor capacitance", capacitance, positive=True, size=5)
+    if voltage.size != capacitance.size:
+        raise ModelError(f"{voltage.size} voltages against {capacitance.size} capacitances")
+    if np.any(np.diff(voltage) <= 0):
+        raise ModelError("varactor voltages must rise")
+
+    # Start from the curve's own midpoint and spread
+    low, high = capacitance.min(), capacitance.max()
+    if high - low < 1e-3 * high:
+        raise ModelError("varactor capacitance does not move with voltage")
+    middle = float(np.interp(0.5 * (low + high), np.sort(capacitance), voltage[np.argsort(capacitance)]))
+    guess = [0.5 * (low + high), 0.5 * (high - low), middle, 0.25 * (voltage[-1] - voltage[0])]
+    if capacitance[-1] < capacitance[0]:
+        guess[1] = -guess[1]
+
+    # Weight by the capacitance itself, so that the fit holds its relative error down at the low end
+    try:
+        values, _ = curve_fit(tanh_capacitance, voltage, capacitance, p0=guess, sigma=capacitance,
+                              maxfev=20000)
+    except (RuntimeError, ValueError) as failure:
+        raise ModelError(f"tanh fit failed: {failure}") from None
+    cm0, cm1, vm0, vm1 = values
+    if vm1 < 0:
+        cm1, vm1 = -cm1, -vm1
+    return np.array([cm0, cm1, vm0, vm1])
+
+
+class ScalableVaractor:
+    """Tanh coefficients that are each linear in the finger count."""
+
+    def __init__(self, slopes, intercepts):
+        self.slopes = checked("coefficient slopes", slopes, size=4)
+        self.intercepts = checked("coefficient intercepts", intercepts, size=4)
+
+    def coefficients(self, fingers):
+        return self.slopes * float(fingers) + self.intercepts
+
+    def capacitance(self, voltage, fingers):
+        return tanh_capacitance(voltage, *self.coefficients(fingers))
+
+
+def fit_varactor(curves):
+    """Scalable varactor from {fingers: (voltage, capacitance)}, and its worst residual in percent."""
+    if curves is None or len(curves) < 3:
+        raise ModelError(f"varactor curves at {0 if curves is None else len(curves)} finger counts, "
+                         "at least 3 needed")
+    fingers = np.array(sorted(curves), dtype=float)
+    fits = np.array([fit_tanh(*curves[count]) for count in sorted(curves)])
+
+    # Fit each coefficient as a line in the finger count
+    lines = [np.polyfit(fingers, fits[:, index], 1) for index in range(4)]
+    varactor = ScalableVaractor([line[0] for line in lines], [line[1] for line in lines])
+
+    # Compare the scaled model with every point
+    residual = 0.0
+    for count in sorted(curves):
+        voltage, capacitance = (np.asarray(part, dtype=float) for part in curves[count])
+        error = np.abs(varactor.capacitance(voltage, count) / capacitance - 1.0)
+        residual = max(residual, 100.0 * float(error.max()))
+    return varactor, residual
+
+
+def large_signal_capacitance(curve, bias, amplitude, points=720):
+    """Capacitance seen by the fundamental of a sine of the given amplitude around bias.
+
+    C_eff = (1/pi) * integral over a period of C(bias + A cos(theta)) * sin(theta)^2
+    """
+    amplitude = float(checked("swing amplitude", amplitude))
+    theta = 2 * np.pi * np.arange(points) / points
+    return float(np.mean(2.0 * curve(bias + amplitude * np.cos(theta)) * np.sin(theta) ** 2))
+
+
+def large_signal_conductance(curve, bias, amplitude, points=720):
+    """Conductance seen by the fundamental, (1/pi) * integral of G(bias + A cos(theta)) * cos(theta)^2."""
+    amplitude = float(checked("swing amplitude", amplitude))
+    theta = 2 * np.pi * np.arange(points) / points
+    return float(np.mean(2.0 * curve(bias + amplitude * np.cos(theta)) * np.cos(theta) ** 2))
+
+
+# Tank from imag(Z) of the series loop, Z = R + j(omega L - 1/(omega C))
+
+def loop_impedance(omega, impedance):
+    omega = checked("angular frequency", omega, positive=True, size=3)
+    impedance = np.asarray(impedance, dtype=complex)
+    if impedance.shape != omega.shape:
+        raise ModelError(f"{impedance.size} impedances against {omega.size} frequencies")
+    if not np.all(np.isfinite(impedance)):
+        raise ModelError("loop impedance holds a value that is not finite")
+    return omega, impedance
+
+
+def series_inductance(omega, impedance):
+    """Slope of imag(Z) * omega against omega squared."""
+    omega, impedance = loop_impedance(omega, impedance)
+    slope = np.polyfit(omega ** 2, impedance.imag * omega, 1)[0]
+    if slope <= 0:
+        raise ModelError(f"loop inductance is not positive ({slope:g} H)")
+    return float(slope)
+
+
+def series_capacitance(omega, impedance):
+    """Minus the inverse slope of imag(Z) / omega against 1 / omega squared."""
+    omega, impedance = loop_impedance(omega, impedance)
+    slope = np.polyfit(1.0 / omega ** 2, impedance.imag / omega, 1)[0]
+    if slope >= 0:
+        raise ModelError(f"loop capacitance is not positive (slope {slope:g})")
+    return float(-1.0 / slope)
+
+
+def tank_conductance(omega, loop, inductor, at):
+    """Parallel loss of the tank at the angular frequency at, from the loop and the inductor alone.
+
+    The inductor's own loss is Re(1/Z_L), and the rest of the loop, Z - Z_L, is what the core
+    puts across it.
+    """
+    omega, loop = loop_impedance(omega, loop)
+    _, inductor = loop_impedance(omega, inductor)
+    if not omega[0] <= at <= omega[-1]:
+        raise ModelError(f"{at / 2 / np.pi:.4g} Hz lies outside the tank sweep")
+    total = np.real(1.0 / inductor) + np.real(1.0 / (loop - inductor))
+    return float(np.interp(at, omega, total))
+
+
+# Extracted wiring
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.lower())
+    if not match:
+        raise ModelError(f"'{text}' is not a SPICE number")
+    return float(match.group(1)) * UNITS.get(match.group(2), 1.0)
+
+
+def subcircuit_lines(netlist, name):
+    """Lines of one subcircuit, continuations joined."""
+    joined = re.sub(r"\n\+", " ", netlist)
+    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b", joined)
+    if not match:
+        raise ModelError(f"subcircuit {name} not found in the netlist")
+    return match.group(0).splitlines()
+
+
+def wiring_capacitance(netlist, subckt, positive, negative):
+    """Differential capacitance of the plain capacitors on two nodes of a subcircuit.
+
+    Capacitors between the nodes count whole, and those from each node to any other net count
+    as two node capacitances in series.
+    """
+    between = node_positive = node_negative = 0.0
+    for line in subcircuit_lines(netlist, subckt)[1:-1]:
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("c"):
+            continue
+        if len(fields) < 4:
+            raise ModelError(f"capacitor line '{line}' is short")
+        ends = {fields[1].lower(), fields[2].lower()}
+        value = spice_number(fields[3])
+        if ends == {positive, negative}:
+            between += value
+        elif positive in ends:
+            node_positive += value
+        elif negative in ends:
+            node_negative += value
+    if node_positive + node_negative == 0:
+        return between
+    return between + node_positive * node_negative / (node_positive + node_negative)
+
+
+# Frequency, amplitude and quadrature
+
+def drive(switching_current, coupling_current, switching_phase, coupling_phase):
+    """Fundamental drive of one tank, the switching pair in phase and the coupling pair 90 degrees on."""
+    return (switching_current * np.exp(1j * switching_phase)
+            + 1j * coupling_current * np.exp(1j * coupling_phase))
+
+
+def coupling_tangent(switching_current, coupling_current, switching_phase, coupling_phase):
+    """tan(psi), the tank's phase away from resonance that the coupling forces."""
+    total = drive(switching_current, coupling_current, switching_phase, coupling_phase)
+    if total.real <= 0:
+        raise ModelError("the pairs give no negative conductance in the wanted mode")
+    return float(total.imag / total.real)
+
+
+def oscillation_frequency(inductance, capacitance, conductance, tangent=0.0):
+    """Root of omega C - 1/(omega L) = G tan(psi), in Hz."""
+    inductance, capacitance = (float(checked(name, value, positive=True)) for name, value in
+                               (("inductance", inductance), ("capacitance", capacitance)))
+    offset = inductance * float(checked("conductance", conductance)) * tangent
+    omega = (offset + np.sqrt(offset ** 2 + 4 * inductance * capacitance)) / (2 * inductance * capacitance)
+    return omega / (2 * np.pi)
+
+
+def amplitude(switching_current, coupling_current, switching_phase, coupling_phase, conductance):
+    """Differential peak amplitude of hard-switched pairs, (2/pi) Re(drive) / G."""
+    conductance = float(checked("tank conductance", conductance, positive=True))
+    total = drive(switching_current, coupling_current, switching_phase, coupling_phase)
+    return 2.0 / np.pi * total.real / conductance
+
+
+def iq_sensitivity_deg(switching_current, coupling_current, switching_phase, coupling_phase, q_loaded):
+    """I/Q phase error in degrees for each unit of relative capacitance mismatch between the tanks.
+
+    The coupling current is hard-switched, so its amplitude does not follow the other tank's
+    swing and only its phase carries the error back. With no lag this gives Q/(2 m^2).
+    """
+    q_loaded = float(checked("loaded Q", q_loaded, positive=True))
+    total = drive(switching_current, coupling_current, switching_phase, coupling_phase)
+    turning = np.imag(-coupling_current * np.exp(1j * coupling_phase) / total)
+    if turning <= 0:
+        raise ModelError("the coupling does not hold the quadrature")
+    return float(np.degrees(np.cos(np.angle(total)) ** 2 * q_loaded / (2 * turning)))
+
+
+# Phase noise
+
+def noise_factor(noise_current, conductance, temperature):
+    """Noise current density into the tank (A^2/Hz) over 4kTG of its own loss."""
+    noise_current = float(checked("noise current density", noise_current, positive=True))
+    conductance = float(checked("tank conductance", conductance, positive=True))
+    return noise_current / (4 * BOLTZMANN * kelvin(temperature) * conductance)
+
+
+def signal_power(peak, conductance):
+    """Power that a differential peak amplitude drives into the tank's loss."""
+    peak = float(checked("amplitude", peak, positive=True))
+    return 0.5 * peak ** 2 * float(checked("tank conductance", conductance, positive=True))
+
+
+def leeson_dbc(offset, frequency, q_loaded, power, factor, temperature):
+    """Leeson estimate L = 10 log10[(2 F k T / Ps) (1 + (f0 / (2 QL df))^2)], flicker corner left out."""
+    offset = checked("offset frequency", offset, positive=True)
+    frequency = float(checked("carrier frequency", frequency, positive=True))
+    q_loaded = float(checked("loaded Q", q_loaded, positive=True))
+    power = float(checked("signal power", power, positive=True))
+    factor = float(checked("noise factor", factor, positive=True))
+    floor = 2 * factor * BOLTZMANN * kelvin(temperature) / power
+    result = 10 * np.log10(floor * (1 + (frequency / (2 * q_loaded * offset)) ** 2))
+    return float(result) if result.ndim == 0 else result
+
+
+def frequency_error_pct(predicted, measured):
+    """Largest difference of the model from the transistors, in percent of the transistors."""
+    predicted = checked("model frequencies", predicted, positive=True)
+    measured = checked("transistor frequencies", measured, positive=True)
+    if predicted.shape != measured.shape:
+        raise ModelError(f"{predicted.size} model points against {measured.size} transistor points")
+    return float(100 * np.max(np.abs(predicted / measured - 1)))
