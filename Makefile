@@ -74,9 +74,12 @@ crossings: all
 powerup: all
 	$(SIGNOFF) sim benches/offline.toml powerup --corner slow --out build/powerup | tee build/powerup.log
 
-# datasheet curves from the last sign-off run
+# datasheet curves from the last sign-off run, and a tune run on the schematic core
 plots: layout
+	$(SIGNOFF) sim signoff/qvco.toml tune --corner tt --schematic --out build/schematic
 	$(PYTHON) doc/plot_tuning.py build/signoff/qvco doc/tuning.png
+	PYTHONPATH=. $(PYTHON) doc/plot_calibration.py build/signoff/qvco doc/calibration.png
+	$(PYTHON) doc/plot_model.py build/signoff/qvco build/schematic doc
 	for cell in $(DRAWN); do $(PYTHON_EXE) doc/plot_layout.py build/layout/$$cell.gds doc/$$cell.png; done
 
 clean:

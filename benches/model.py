@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from qvco import measure, model
-from qvco.decks import ANALOG, deck, progress, run_and_write, search, simulate, held_code
+from qvco.decks import ANALOG, TRIM_V, deck, progress, run_and_write, search, simulate, held_code
 from qvco.model import ModelError
 
 BENCH = "model"
@@ -17,7 +17,7 @@ BENCH = "model"
 # Control points of the transistor sweep, in volts, and the model's finer steps
 POINTS = [0.0, 0.3, 0.6, 0.9, 1.2]
 FINE_POINTS = np.round(np.arange(0.0, 1.2001, 0.02), 3)
-TRIM_VTUNE = 0.6
+TRIM_VTUNE = TRIM_V
 TRIM_AMPLITUDE = 0.4
 
 # Varactor AC runs: finger counts and channel (vtune) levels, gate at vdd
@@ -316,7 +316,7 @@ def sweep_source():
 
 
 def transistor_frequencies(folder):
-    """Held code from the search at 0.6 V, then the frequency at each control point, in GHz."""
+    """Held code from the search at the trim, then the frequency at each control point, in GHz."""
     held = search(BENCH, folder)
     progress(BENCH, f"transistor search held code {held}")
     saved = {"ip": "v(i_p)", "in": "v(i_n)", "qp": "v(q_p)", "qn": "v(q_n)",

@@ -2,8 +2,8 @@
 .subckt peak_detector inp inn vref vpk vrep nbias_d vdd vss
 
 * reference divider
-* 50 kohm in all draws 20 uA from vref. The upper leg drops 138 mV, set from the detector bench at 27 C for a 0.400 V trip.
-xdivider_top vref tap vss rppd w=2u l=52.8u
+* 50 kohm in all draws 20 uA from vref. The upper leg drops about 143 mV, set from the detector bench at 27 C for a 0.400 V trip.
+xdivider_top vref tap vss rppd w=2u l=55u
 xdivider_bottom tap vss vss rppd w=2u l=39.45u b=7
 
 * input coupling

@@ -1,5 +1,6 @@
 * thuja-qvco top level
 .include tank_inductor.sp
+.include tank_load.sp
 .include quad_core.sp
 .include bit_drivers.sp
 .include tail_dac.sp
@@ -20,6 +21,8 @@ xdac b0 b1 b2 b3 b4 nbias ti_sw ti_cpl tq_sw tq_cpl vss tail_dac
 xcore i_p i_n q_p q_n vtune vbase ti_sw ti_cpl tq_sw tq_cpl vss quad_core
 xtanki i_p i_n vdd tank_inductor
 xtankq q_p q_n vdd tank_inductor
+xloadi i_p i_n vss tank_load
+xloadq q_p q_n vss tank_load
 
 * amplitude detector, with a dummy on Q for equal loads
 xdet i_p i_n vref vpk vrep nbias_d vdd vss peak_detector

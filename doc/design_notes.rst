@@ -20,7 +20,41 @@ Quadrature core
 
 **Common-mode cancellation set aside.** Adding the other tank's common mode at each follower base cancels the second harmonic, because Q's lags I's by 180 degrees. It was reviewed before it was built, on development decks of the whole circuit and of the detector. Each base then sees less than half of the tank swing, so the trip's mismatch spread over 20 seeds grew to 0.367 to 0.446 V against 0.37 to 0.43 V, and the added capacitance of about 95 fF per tank node lowered the frequency by 4.4 % at the slow corner. It was not built. With the coupled inductor the present detector stays within 8 mV of 0.400 V at the three corners, and the open item stands in the pending list.
 
-**Amplitude moves with the control voltage.** In the tune bench, with the code held from the trim at 0.6 V, the amplitude runs from 0.43 V to 0.53 V over vtune 0 to 1.2 V at tt and from 0.49 V to 0.63 V at the slow corner. The inductor's parallel resistance grows with frequency squared, and the varactor's loss and large-signal curve change along the range too. At the slow corner the amplitude is highest at both ends of the range, so the inductor alone does not explain it. The port table asks that vtune be held at 0.6 V until ``done`` rises, and the tune bench reports both tanks at every point. The row of 0.3 to 0.5 V at every point is not met.
+**Amplitude moves with the control voltage.** In the tune bench, with the code held from the trim at 0.6 V, the amplitude ran from 0.38 V to 0.56 V over vtune 0 to 1.2 V at tt, 0.36 V to 0.50 V at the slow corner and 0.43 V to 0.61 V at the fast corner (extracted core, whole CI run of commit 6134c28). Across the five control points at tt the amplitude divided by the frequency squared stayed within 4 % (0.00447 to 0.00466 V/GHz²). The tank's loss was the inductor's series resistance, whose parallel equivalent grows with frequency squared, while the held code fixes the tail current. The trim point also lay below the required band (9.41 GHz at tt). Four attempts were made, each recorded with the tune bench at the three corners (development runs on the extracted core, trim amplitude and held code from the same runs):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Attempt
+     - Held code tt, slow, fast
+     - Amplitude at tt
+     - Slow
+     - Fast
+   * - 1. 1 kΩ rppd across each tank, trim at 0.6 V (schematic core, before extraction)
+     - 
+     - 0.37 to 0.50 V
+     - 
+     - 
+   * - 2. 500 Ω rppd (w=2u l=3.6u), trim at 0.6 V
+     - 20, 26, 15
+     - 0.416 to 0.509 V
+     - 0.381 to 0.460 V
+     - 0.391 to 0.483 V
+   * - 3. 423 Ω rppd (w=2u l=3u), trim at 0.6 V
+     - 21, 28, 17
+     - 0.400 to 0.481 V
+     - 0.381 to 0.452 V
+     - 0.416 to 0.502 V
+   * - 4. 423 Ω rppd, trim at 0.75 V
+     - 20, 27, 16
+     - 0.373 to 0.451 V
+     - 0.361 to 0.431 V
+     - 0.381 to 0.466 V
+
+Attempt 2 missed at the top of the band at tt, and the code bench gave +1 LSB there. Attempt 3 missed at the top of the band at the fast corner by 2 mV. Attempt 4 met the row at every corner and is built: the block tank_load puts one rppd across each tank, and the search runs at vtune 0.75 V, near the middle of the band. The resistor takes about 40 % of the tank's loss at 10 GHz, so the loaded Q falls from 9.6 to 5.7 (model bench at tt), and the phase-noise estimate rises by about 4 dB (from -100.6 to -96.7 dBc/Hz at tt), which still meets the specification's -95 dBc/Hz but misses its stretch goal of -100. The lower Q also lowers the I/Q error that a given tank mismatch causes (the model's three-sigma estimate fell from 4.3 to 2.6 degrees). The held code rose from 11 to 20 at tt, and the slow corner holds 27 of 31.
+
+**Detector re-centred for the new trim point.** At vtune 0.75 V with the tank load, the tank's second-harmonic common mode is 6.0 % of the differential amplitude at tt (3.9 % slow, 4.1 % fast), against 2.7 % at 0.6 V before, fitted to the system bench's tank waveform from 92 to 100 ns. Driven with it, the detector bench tripped at 0.386 V at tt, 2 mV inside detector_trip_typical, and the 20-sample mismatch run would then reach below 0.37 V. The upper divider resistor went from l=52.8u to l=55u, which gives 0.400, 0.412 and 0.405 V at tt, slow and fast, and 0.382 to 0.420 V as mean ± 3 sigma over the 20 seeds (development runs of the detector bench). In the whole circuit the trip sits a few millivolts above the bench's, so the code bench now gives +1 LSB at the slow and fast corners (held codes 28 and 17) and 0 LSB at tt. At the fast corner code 17 lifts the amplitude at vtune 1.2 V to 0.502 V, 2 mV over the row (tune bench, development run), where code 16 gave 0.466 V. A trim at 0.8 V holds the same code 17 and gives the same figures, and an upper resistor of l=54u (0.394 V at tt) holds 17 as well. The row tune_amplitude therefore stays open at the fast corner, with tt and slow met, after four recorded attempts.
 
 Drawn core
 ----------
@@ -121,3 +155,14 @@ The table below keeps the single runs made before ``make crossings`` ran whole, 
    * - ff, 1.32 V, 0 °C, bcs
      - tune
      - Before re-centring 9.45 to 11.16 GHz, amplitude 0.45 to 0.63 V.
+
+Model
+-----
+
+**Tanh fit against an inversion-mode varactor.** The varactor's curve has a sharp knee where the channel forms and a slow saturation above it, which C = Cm0 + Cm1·tanh((V − Vm0)/Vm1) cannot follow. The worst residual of the fit over 16, 32 and 64 fingers is 8 % (model bench at tt), the model gives the same frequency at vtune 0 and 0.3 V, and it runs 0.2 % to 1.3 % below the transistors at tt. The fit is kept as the specification asks, and model.freq_error_pct is judged on it.
+
+**Series loop with a resistive tank load.** L and C come from the tank's loop impedance in series with the inductor, with the tails off. With the tank load in place, the low parallel resistance bends imag(Z), so the extracted L fell from 0.595 nH to 0.577 nH and C rose from 293 fF to 309 fF at tt, although neither element changed. Their product, and with it the frequency, moved by 0.1 %. The model's frequency error at tt went from 1.26 % to 0.91 %.
+
+**Noise factor at the balanced point.** The noise factor comes from .noise with every tank node held at vdd through 10 mΩ, so the pairs sit at their balanced operating point with the tails on. It is 11.6 to 13.5 before the tank load and 12.5 to 12.8 after it at tt. Cyclostationary noise, the tail noise that switching folds onto the carrier, and flicker noise are not in it, so the phase noise is an estimate, as every print says.
+
+**Planted model fault moved under its row.** The first planted fault for a model figure was a slipped decimal point in the detector's upper divider resistor, which leaves the search at code 31. Before the tank load it moved model.freq_error_pct at tt to 3.41 %. With the load the full-scale swing at tt is 0.71 V instead of 0.96 V, and the same slip gave 1.97 %, inside the row's 2 %, so it no longer failed. It was replaced by the tank load's resistor typed with l=1u, which gives -94.3, -93.7 and -94.6 dBc/Hz at tt, slow and fast against -95 (model bench on a patched copy).

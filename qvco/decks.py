@@ -16,8 +16,9 @@ ROOT = Path(__file__).resolve().parent.parent
 ENABLE_NS = 5.7
 # The search holds its code at the 13th clock edge after enable, 70.5 ns; the bits settle well within 2 ns
 SEARCH_NS = 73.0
-# vtune at the trim, through 1 kohm as in every bench
-TRIM_VTUNE = "vtunesource vtune_source 0 0.6"
+# vtune at the trim, near the middle of the band, through 1 kohm as in every bench
+TRIM_V = 0.75
+TRIM_VTUNE = f"vtunesource vtune_source 0 {TRIM_V}"
 
 # The whole circuit, for the search
 WHOLE = """
@@ -104,7 +105,7 @@ wrdata {data} {columns}
 
 
 def search(bench, folder):
-    """Run the search on the whole circuit at vtune 0.6 V, as in the system bench, and return the held code."""
+    """Run the search on the whole circuit at the trim's vtune, as in the system bench, and return the held code."""
     saved = {"ip": "v(i_p)", "in": "v(i_n)", "en": "v(en)"}
     saved |= {f"b{bit}": f"v(xdut.b{bit})" for bit in range(5)}
     body = logic_fragment(folder) + WHOLE + run_and_write(SEARCH_NS, saved, "search.dat")
