@@ -1,6 +1,7 @@
 * quadrature core with its drawn tail DAC
-* The lumped inductor and the bias block are not drawn, so the deck includes their schematics.
+* The lumped inductor, the tank load and the bias block are not drawn, so the deck includes their schematics.
 .include ../circuits/tank_inductor.sp
+.include ../circuits/tank_load.sp
 .include ../circuits/quad_core.sp
 .include ../circuits/tail_dac.sp
 .include ../circuits/bias.sp
@@ -12,22 +13,24 @@ vrefsource vref_source 0 1.0
 rref vref_source vref 100
 
 * varactor control through 1 kohm
-vtunesource vtune_source 0 0.6
+vtunesource vtune_source 0 0.75
 rtune vtune_source vtune 1k
 
-* code 12 from 1 ns on, 50 ps edges through 50 ohm
+* code 20, the typical held code, from 1 ns on, 50 ps edges through 50 ohm
 vcode code_source 0 pwl(0 0 1n 0 1.05n {vdd})
 rcode2 code_source b2 50
-rcode3 code_source b3 50
+rcode4 code_source b4 50
 rcode0 b0 0 50
 rcode1 b1 0 50
-rcode4 b4 0 50
+rcode3 b3 0 50
 
 xbias vdd 0 vref nbias nbias_d nbias_b vbase bias
 xdac b0 b1 b2 b3 b4 nbias ti_sw ti_cpl tq_sw tq_cpl 0 tail_dac
 xcore i_p i_n q_p q_n vtune vbase ti_sw ti_cpl tq_sw tq_cpl 0 quad_core
 xtanki i_p i_n vdd tank_inductor
 xtankq q_p q_n vdd tank_inductor
+xloadi i_p i_n 0 tank_load
+xloadq q_p q_n 0 tank_load
 
 * Kick core Q a quarter period before core I, toward the unwanted Q-leading mode
 ikickq q_p q_n pwl(0 0 1.3n 0 1.31n 200u 1.32n 0)

@@ -141,7 +141,7 @@ The first landing was read as netlists and as waveforms of its system and tune b
    * - T7
      - The amplitude moves 0.49 to 0.63 V over the control range at the slow corner with the code held.
      - minor
-     - One attempt, a 1 kΩ rppd across each tank, narrowed the tt spread only from 0.38–0.54 V to 0.37–0.50 V and was not kept. The row stays open.
+     - Four recorded attempts (design notes, Amplitude moves with the control voltage). The fourth, a 420 Ω rppd across each tank and the trim at vtune 0.75 V, is built. It meets the row at tt and the slow corner, and misses it at the fast corner by 2 mV at vtune 1.2 V, where the held code sits one LSB high. The row stays open.
      - ``spec:tune_amplitude``
    * - T8
      - The 59 pF nbias reservoir is about 39,000 µm² of cap_cmim and sets a 0.5 µs power-up.
@@ -193,3 +193,38 @@ Adding the other tank's common mode at each follower base was proposed for T1 an
      - minor
      - Noted.
      - none
+
+Review of the tank load and the trim point
+------------------------------------------
+
+The tank load and the move of the trim from vtune 0.6 V to 0.75 V (design notes, Amplitude moves with the control voltage) were read by a reviewer who had no part in them, with development runs of the model, system and detector benches on a copy of the changed tree and hand calculation. The change was first built with the detector bench's common mode still fitted at 0.6 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The detector bench was still driven with the second harmonic fitted at 0.6 V without the load. Driven with the common mode of the new trim point, it trips at 0.386 V at tt, and over the 20 seeds the mean less three sigmas is 0.369 V against 0.37 V.
+     - serious
+     - The common mode was fitted again at 0.75 V at each corner, and the detector's upper divider resistor went from l=52.8u to l=55u, so the bench trips at 0.400, 0.412 and 0.405 V at tt, slow and fast.
+     - ``spec:detector_trip_mismatch``, ``spec:detector_trip_typical``, ``spec:held_code``
+   * - L2
+     - The lower loaded Q (9.6 to 5.7 at tt) moves the phase-noise estimate from -100.6 to -96.7 dBc/Hz at tt and to -96.3 dBc/Hz at the fast corner, so the stretch goal of -100 is lost and the row keeps 1.3 dB of margin.
+     - minor
+     - Accepted and listed in the open items. Keeping the stretch goal would need a cure for the amplitude spread that does not lower Q.
+     - ``spec:phase_noise``, ``spec:phase_noise_stretch``
+   * - L3
+     - The drawn core's own bench still ran without the tank load, at vtune 0.6 V and code 12, so the drawn core was judged on the old tank.
+     - minor
+     - The core bench now includes the tank load and runs at vtune 0.75 V and code 20.
+     - ``spec:core_quadrature`` in signoff/core.toml
+   * - L4
+     - The trim point is in mid-band only at tt. At vtune 0.75 V the frequency is 9.88 GHz at tt, 10.26 GHz at the slow corner and 9.73 GHz at the fast corner, so a loop that locks at 10 GHz gets a trim made up to 2.6 % away from its frequency.
+     - minor
+     - None needed, because every amplitude row is met. The port table gives the frequency at the trim at each corner.
+     - ``spec:amplitude``, ``spec:tune_amplitude``
