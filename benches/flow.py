@@ -84,21 +84,24 @@ def check_agreement(slacks, metrics, source="final report"):
                             f"but the corners give {worst:.4f} ns")
 
 
-def unique_keys(pairs):
-    keys = [key for key, _ in pairs]
-    repeated = sorted({key for key in keys if keys.count(key) > 1})
-    if repeated:
-        raise FlowError(f"repeated key {', '.join(repeated)}")
-    return dict(pairs)
+def load_json(path, keys=None):
+    """A JSON report as a dict. The keys that are read must each appear once.
 
-
-def load_json(path):
+    The flow's final report repeats its power and area keys, once for each corner and fill
+    state, so only a repeat of a key that the bench reads (all keys when none are named) fails.
+    """
     try:
-        return json.loads(read_text(path), object_pairs_hook=unique_keys)
-    except FlowError as failure:
-        raise FlowError(f"{path}: {failure}") from None
+        pairs = json.loads(read_text(path), object_pairs_hook=lambda items: items)
     except json.JSONDecodeError as failure:
         raise FlowError(f"{path}: not JSON ({failure.msg})") from None
+    if not isinstance(pairs, list):
+        raise FlowError(f"{path}: not a JSON object")
+    names = [key for key, _ in pairs]
+    checked = set(names) if keys is None else set(keys)
+    repeated = sorted({key for key in names if key in checked and names.count(key) > 1})
+    if repeated:
+        raise FlowError(f"{path}: repeated key {', '.join(repeated)}")
+    return dict(pairs)
 
 
 def run_flow(log_path):
@@ -127,10 +130,11 @@ def main():
             path = REPORTS / f"7_timing_{corner}.rpt"
             slacks[corner] = worst_slacks(read_text(path), str(path))
             progress(f"{corner}: setup {slacks[corner]['setup']:.4f} ns, hold {slacks[corner]['hold']:.4f} ns")
-        check_agreement(slacks, load_json(LOGS / "6_report.json"), str(LOGS / "6_report.json"))
+        timing_keys = [f"finish__timing__{name}__ws" for name in ("setup", "hold")]
+        check_agreement(slacks, load_json(LOGS / "6_report.json", timing_keys), str(LOGS / "6_report.json"))
 
         # Read the router's result
-        violations = route_violations(load_json(LOGS / "5_2_route.json"),
+        violations = route_violations(load_json(LOGS / "5_2_route.json", ["detailedroute__route__drc_errors"]),
                                       read_text(REPORTS / "5_route_drc.rpt"), str(LOGS / "5_2_route.json"))
         progress(f"{violations} violations after detailed routing")
     except FlowError as failure:

@@ -186,6 +186,18 @@ def test_duplicate_json_key_fails(tmp_path):
     path.write_text('{"detailedroute__route__drc_errors": 3, "detailedroute__route__drc_errors": 0}')
     with pytest.raises(FlowError, match="detailedroute__route__drc_errors"):
         flow.load_json(path)
+    with pytest.raises(FlowError, match="detailedroute__route__drc_errors"):
+        flow.load_json(path, ["detailedroute__route__drc_errors"])
+
+
+def test_repeated_key_that_is_not_read_is_kept(tmp_path):
+    path = tmp_path / "6_report.json"
+    path.write_text('{"finish__power__total": 0.0004, "finish__timing__setup__ws": 0.33, '
+                    '"finish__power__total": 0.0006}')
+    report = flow.load_json(path, ["finish__timing__setup__ws"])
+    assert report["finish__timing__setup__ws"] == 0.33
+    with pytest.raises(FlowError, match="finish__power__total"):
+        flow.load_json(path)
 
 
 # Run the whole bench on a finished run
