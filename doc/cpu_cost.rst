@@ -1,7 +1,7 @@
 CPU cost
 ========
 
-Every bench runs one ngspice thread a simulation. The table gives the user CPU time of one run of each bench at the typical corner, measured with ``/usr/bin/time`` around ``signoff sim signoff/qvco.toml BENCH --corner tt --samples 0`` (``signoff/core.toml`` for the core bench) on the 8-core development machine, with other runs sharing it. The times include the tool's own work and the measurement scripts. The quadrature core and the tail DAC are simulated from their extracted netlists with the fingers merged.
+Every bench runs one ngspice thread a simulation. The table gives the user CPU time of one run of each bench at the typical corner, measured with ``/usr/bin/time`` around ``signoff sim signoff/qvco.toml BENCH --corner tt --samples 0`` (``signoff/core.toml`` for the core bench) on the 8-core development machine, with other runs sharing it. The times include the tool's own work and the measurement scripts. The quadrature core and the tail DAC are simulated from their extracted netlists with the fingers merged. The times of the system, code, tune, iq, detector, dac and core benches were measured on commit 92fe4c9, before the tank load, and those of the model, rtl and flow benches in development runs on the present circuit.
 
 .. list-table::
    :header-rows: 1
@@ -46,9 +46,24 @@ Every bench runs one ngspice thread a simulation. The table gives the user CPU t
      - 30 s
      - 3 corners (signoff/core.toml)
      - 1.5 min
+   * - model
+     - varactor, tank, operating-point and noise runs, and at tt the search to 73 ns on the whole circuit and a 71 ns sweep at the held code
+     - 295 s at tt, 6 s slow, 10 s fast
+     - 3 corners, and three more for the planted tank-load fault
+     - 10.4 min
+   * - rtl
+     - the logic testbench and reset test in Icarus
+     - 0.5 s
+     - once
+     - 0.0 min
+   * - flow
+     - the OpenROAD flow of amp_cal and two single-corner timing runs, two threads
+     - 67 s user and 17 s system
+     - once
+     - 1.4 min
 
-The estimates add up to about 69 CPU-minutes. The whole run of ``.ci/run`` on a clean clone of commit 92fe4c9, with an empty HOME, on the same 8-core machine, took 4101 s of user CPU and 34 s of system CPU (69 CPU-minutes against the budget of 180), and 881 s of wall time. ``signoff run signoff/qvco.toml`` took 4002 s of user CPU and 837 s of wall time, of which its spec check took 605 s and its fault check 232 s; ``signoff run signoff/core.toml`` took 82 s of user CPU and 27 s of wall time, with DRC, LVS and extraction of both drawn cells. The installs and the measurement tests took the rest. The Makefile prints the CPU time of each sign-off run. On a 2-core machine the same CPU time would take about 35 minutes.
+The estimates add up to about 82 CPU-minutes. The whole run of ``.ci/run`` on a clean clone of commit ccbf31b, with an empty HOME, on the same 8-core machine, took 5155 s of user CPU and 52 s of system CPU (87 CPU-minutes against the budget of 180), and 1011 s of wall time. ``signoff run signoff/qvco.toml`` took 5031 s of user CPU and 958 s of wall time, of which its spec check took 645 s and its fault check 312 s; ``signoff run signoff/core.toml`` took 103 s of user CPU and 34 s of wall time, with DRC, LVS and extraction of both drawn cells. The installs and the measurement tests took the rest. In that run the flow bench ran the whole flow and then stopped on a key that the flow's final report repeats, so a whole run with the corrected reader costs the same. The Makefile prints the CPU time of each sign-off run. On a 2-core machine the same CPU time would take about 45 minutes.
 
-The run before this one, on the first drawn core, took 17380 s of user CPU (290 CPU-minutes) and 50 minutes of wall time. The design notes (Simulation, CI over its CPU budget) give the cause and the fix, with no sample count or corner cut.
+The run on commit 92fe4c9, before the model, the logic's benches and the tank load, took 4101 s of user CPU (69 CPU-minutes) and 881 s of wall time. An earlier run, on the first drawn core, took 17380 s of user CPU (290 CPU-minutes) and 50 minutes of wall time. The design notes (Simulation, CI over its CPU budget) give the cause and the fix, with no sample count or corner cut.
 
 The whole-circuit transient costs about 2.6 s of CPU for each simulated nanosecond, with 2 ps steps and trapezoidal integration, and the oscillator with its detector and buffers alone about 1.2 s, because the comparator and the interface cells hold about three quarters of the MOS devices. ngspice's own accounting of a 10 ns run puts over 80 % of the time in loading the matrix, that is in evaluating the device models.

@@ -54,7 +54,7 @@ Quadrature core
 
 Attempt 2 missed at the top of the band at tt, and the code bench gave +1 LSB there. Attempt 3 missed at the top of the band at the fast corner by 2 mV. Attempt 4 met the row at every corner and is built: the block tank_load puts one rppd across each tank, and the search runs at vtune 0.75 V, near the middle of the band. The resistor takes about 40 % of the tank's loss at 10 GHz, so the loaded Q falls from 9.6 to 5.7 (model bench at tt), and the phase-noise estimate rises by about 4 dB (from -100.6 to -96.7 dBc/Hz at tt), which still meets the specification's -95 dBc/Hz but misses its stretch goal of -100. The lower Q also lowers the I/Q error that a given tank mismatch causes (the model's three-sigma estimate fell from 4.3 to 2.6 degrees). The held code rose from 11 to 20 at tt, and the slow corner holds 27 of 31.
 
-**Detector re-centred for the new trim point.** At vtune 0.75 V with the tank load, the tank's second-harmonic common mode is 6.0 % of the differential amplitude at tt (3.9 % slow, 4.1 % fast), against 2.7 % at 0.6 V before, fitted to the system bench's tank waveform from 92 to 100 ns. Driven with it, the detector bench tripped at 0.386 V at tt, 2 mV inside detector_trip_typical, and the 20-sample mismatch run would then reach below 0.37 V. The upper divider resistor went from l=52.8u to l=55u, which gives 0.400, 0.412 and 0.405 V at tt, slow and fast, and 0.382 to 0.420 V as mean ± 3 sigma over the 20 seeds (development runs of the detector bench). In the whole circuit the trip sits a few millivolts above the bench's, so the code bench now gives +1 LSB at the slow and fast corners (held codes 28 and 17) and 0 LSB at tt. At the fast corner code 17 lifts the amplitude at vtune 1.2 V to 0.502 V, 2 mV over the row (tune bench, development run), where code 16 gave 0.466 V. A trim at 0.8 V holds the same code 17 and gives the same figures, and an upper resistor of l=54u (0.394 V at tt) holds 17 as well. The row tune_amplitude therefore stays open at the fast corner, with tt and slow met, after four recorded attempts.
+**Detector re-centred for the new trim point.** At vtune 0.75 V with the tank load, the tank's second-harmonic common mode is 6.0 % of the differential amplitude at tt (3.9 % slow, 4.1 % fast), against 2.7 % at 0.6 V before, fitted to the system bench's tank waveform from 92 to 100 ns. Driven with it, the detector bench tripped at 0.386 V at tt, 2 mV inside detector_trip_typical, and the 20-sample mismatch run would then reach below 0.37 V. The upper divider resistor went from l=52.8u to l=55u, which gives 0.400, 0.412 and 0.405 V at tt, slow and fast, and 0.382 to 0.420 V as mean ± 3 sigma over the 20 seeds (development runs of the detector bench). In the whole circuit the trip sits a few millivolts above the bench's, so the code bench now gives +1 LSB at all three corners (held codes 21, 28 and 17 in the whole CI run of commit ccbf31b). At the fast corner code 17 lifts the amplitude at vtune 1.2 V to 0.502 V, 2 mV over the row, where code 16 gave 0.466 V. The same CI run gives 0.399 to 0.480 V at tt and 0.380 to 0.451 V at the slow corner. A trim at 0.8 V holds the same code 17 and gives the same figures, and an upper resistor of l=54u (0.394 V at tt) holds 17 as well. The row tune_amplitude therefore stays open at the fast corner, with tt and slow met, after four recorded attempts.
 
 Drawn core
 ----------
@@ -123,7 +123,7 @@ Detector and comparator
 Crossings
 ---------
 
-``make crossings`` runs the dac, detector, iq, system and tune benches once at each of five crossings with ``signoff sim benches/offline.toml BENCH --corner CROSSING --samples 0``, with the drawn cells extracted, and writes the page Corner crossings from its logs. Its first whole run stopped in the system and tune benches at ss, 1.08 V, 0 °C with typical passives (the timestep note under Simulation). After that fix all 25 runs finished. Every system row is met at every crossing, the band keeps 1.8 % of margin above 10.3 GHz where it is lowest (ff MOS, fast HBTs, wcs passives, 1.32 V, 85 °C: 8.93 to 10.48 GHz) and 2.6 % below 9.7 GHz where it is highest (ss MOS, slow HBTs, bcs passives, 1.08 V, 0 °C: 9.45 to 11.29 GHz), and only the amplitude over the control range misses, as at the three corners, up to 0.64 V at ff, 1.32 V, 0 °C. The detector trips from 0.374 V to 0.416 V over the crossings, lowest with ff MOS, fast HBTs and wcs passives at 1.32 V, 85 °C, within one LSB of 0.4 V but 4 mV from its edge. The peak collector-emitter voltage is highest at ff, 1.32 V, 0 °C with fast HBTs, 1.42 V, and the buffer's base-collector voltage 0.35 V there.
+``make crossings`` runs the dac, detector, iq, system and tune benches once at each of five crossings with ``signoff sim benches/offline.toml BENCH --corner CROSSING --samples 0``, with the drawn cells extracted, and writes the page Corner crossings from its logs. Its first whole run stopped in the system and tune benches at ss, 1.08 V, 0 °C with typical passives (the timestep note under Simulation). After that fix all 25 runs finished. That run, on commit 632791b, had every system row met at every crossing, and only the amplitude over the control range missed, up to 0.64 V at ff, 1.32 V, 0 °C. The run after the tank load and the trim at 0.75 V (``make crossings`` on commit 962eb21, whose circuits and benches are those of the CI run of commit ccbf31b) finished all 25 runs as well. Every system row is met at every crossing, and the amplitude over the control range now stays within 0.367 to 0.489 V at all five. The band keeps 2.5 % of margin above 10.3 GHz where it is lowest (ff MOS, fast HBTs, wcs passives, 1.32 V, 85 °C: 8.98 to 10.56 GHz) and 2.0 % below 9.7 GHz where it is highest (ss MOS, slow HBTs, bcs passives, 1.08 V, 0 °C: 9.51 to 11.34 GHz). The detector misses at that last crossing. Its bench trips at 0.436 V, 6 mV above the one-LSB window of 0.37 to 0.43 V, because the divider was raised for the new trim point and the bcs resistors move the trip up. The whole circuit there still holds code 26 with 0.446 V after trim. The other crossings trip from 0.386 V to 0.410 V. The peak collector-emitter voltage is highest at ff, 1.32 V, 0 °C with fast HBTs, 1.37 V, and the buffer's base-collector voltage 0.31 V there.
 
 The table below keeps the single runs made before ``make crossings`` ran whole, with their failures.
 
@@ -161,7 +161,7 @@ Model
 
 **Tanh fit against an inversion-mode varactor.** The varactor's curve has a sharp knee where the channel forms and a slow saturation above it, which C = Cm0 + Cm1·tanh((V − Vm0)/Vm1) cannot follow. The worst residual of the fit over 16, 32 and 64 fingers is 8 % (model bench at tt), the model gives the same frequency at vtune 0 and 0.3 V, and it runs 0.2 % to 1.3 % below the transistors at tt. The fit is kept as the specification asks, and model.freq_error_pct is judged on it.
 
-**Series loop with a resistive tank load.** L and C come from the tank's loop impedance in series with the inductor, with the tails off. With the tank load in place, the low parallel resistance bends imag(Z), so the extracted L fell from 0.595 nH to 0.577 nH and C rose from 293 fF to 309 fF at tt, although neither element changed. Their product, and with it the frequency, moved by 0.1 %. The model's frequency error at tt went from 1.26 % to 0.91 %.
+**Series loop with a resistive tank load.** L and C come from the tank's loop impedance in series with the inductor, with the tails off. With the tank load in place, the low parallel resistance bends imag(Z), so the extracted L fell from 0.595 nH to 0.577 nH and C rose from 293 fF to 309 fF at tt, although neither element changed. Their product, and with it the frequency, moved by 0.1 %. The model's frequency error at tt went from 1.26 % to 0.97 % (whole CI run of commit ccbf31b).
 
 **Noise factor at the balanced point.** The noise factor comes from .noise with every tank node held at vdd through 10 mΩ, so the pairs sit at their balanced operating point with the tails on. It is 11.6 to 13.5 before the tank load and 12.5 to 12.8 after it at tt. Cyclostationary noise, the tail noise that switching folds onto the carrier, and flicker noise are not in it, so the phase noise is an estimate, as every print says.
 
