@@ -9,13 +9,13 @@ from pathlib import Path
 import numpy as np
 
 from qvco import measure, model
-from qvco.decks import ANALOG, TRIM_V, deck, progress, run_and_write, search, simulate, held_code
+from qvco.decks import ANALOG, SWEEP_POINTS, TRIM_V, deck, progress, simulate, tuning_sweep
 from qvco.model import ModelError
 
 BENCH = "model"
 
-# Control points of the transistor sweep, in volts, and the model's finer steps
-POINTS = [0.0, 0.3, 0.6, 0.9, 1.2]
+# Control points of the tuning sweep, and the model's finer steps
+POINTS = SWEEP_POINTS
 FINE_POINTS = np.round(np.arange(0.0, 1.2001, 0.02), 3)
 TRIM_VTUNE = TRIM_V
 TRIM_AMPLITUDE = 0.4
@@ -29,12 +29,6 @@ VARACTOR_HZ = 10e9
 BAND = (8e9, 12e9, 41)
 HOLD_OHMS = 0.01
 MISMATCH_SIGMA = 0.1
-
-# Transistor sweep, the same timing as the tuning bench
-FIRST_NS = 19.0
-POINT_NS = 13.0
-SETTLE_NS = 8.0
-EDGE_NS = 0.05
 
 OFFSETS_HZ = np.logspace(4, 7, 31)
 TANK_NODES = ("i_p", "i_n", "q_p", "q_n")
@@ -306,28 +300,9 @@ def core_run(folder, code, points=()):
         column(drives, "coupling", "core_ac.dat"), noise
 
 
-def sweep_source():
-    """vtune at each control point in turn, from time zero."""
-    corners = [(0.0, POINTS[0])]
-    for index, level in enumerate(POINTS[1:]):
-        step = FIRST_NS + index * POINT_NS
-        corners += [(step, POINTS[index]), (step + EDGE_NS, level)]
-    return "vtunesource vtune_source 0 pwl(" + " ".join(f"{t:g}n {v:g}" for t, v in corners) + ")"
-
-
 def transistor_frequencies(folder):
     """Held code from the search at the trim, then the frequency at each control point, in GHz."""
-    held = search(BENCH, folder)
-    progress(BENCH, f"transistor search held code {held}")
-    saved = {"ip": "v(i_p)", "in": "v(i_n)", "qp": "v(q_p)", "qn": "v(q_n)",
-             "oip": "v(i_outp)", "oin": "v(i_outn)"}
-    stop = FIRST_NS + (len(POINTS) - 1) * POINT_NS
-    body = held_code(held) + run_and_write(stop, saved, "sweep.dat")
-    simulate(BENCH, folder, deck(folder, "sweep", body, vtune=sweep_source()))
-    table = measure.load_table(folder / "sweep.dat", ["time", *saved])
-    windows = [(1e-9 * (FIRST_NS + index * POINT_NS - POINT_NS + SETTLE_NS), 1e-9 * (FIRST_NS + index * POINT_NS))
-               for index in range(len(POINTS))]
-    figures = measure.tune_figures(table, windows)
+    held, figures = tuning_sweep(BENCH, folder)
     return held, [value for name, value in figures if name == "f_ghz"]
 
 

@@ -20,6 +20,15 @@ SEARCH_NS = 73.0
 TRIM_V = 0.75
 TRIM_VTUNE = f"vtunesource vtune_source 0 {TRIM_V}"
 
+# Control points of the tuning sweep in volts. The first point holds from time zero, so the
+# start-up from enable (5.7 ns) settles by 14 ns. After each step the frequency is within 0.02 %
+# of its final value in 8 ns, and is read over the next 5 ns.
+SWEEP_POINTS = [0.0, 0.3, 0.6, 0.9, 1.2]
+FIRST_NS = 19.0
+POINT_NS = 13.0
+SETTLE_NS = 8.0
+EDGE_NS = 0.05
+
 # The whole circuit, for the search
 WHOLE = """
 xdut vdd 0 vref vtune clk en code0 code1 code2 code3 code4 clk_buf en_buf cmp
@@ -121,3 +130,37 @@ def held_code(code):
         level = "bit_on" if code >> bit & 1 else "0"
         sources.append(f"vbit{bit} b{bit} {level} 0")
     return "\n".join(sources) + "\n" + ANALOG
+
+
+def sweep_source():
+    """vtune at each control point in turn, from time zero."""
+    corners = [(0.0, SWEEP_POINTS[0])]
+    for index, level in enumerate(SWEEP_POINTS[1:]):
+        step = FIRST_NS + index * POINT_NS
+        corners += [(step, SWEEP_POINTS[index]), (step + EDGE_NS, level)]
+    return "vtunesource vtune_source 0 pwl(" + " ".join(f"{t:g}n {v:g}" for t, v in corners) + ")"
+
+
+def sweep_windows():
+    """Reading window of each control point, in seconds."""
+    ends = [FIRST_NS + index * POINT_NS for index in range(len(SWEEP_POINTS))]
+    return [(1e-9 * (end - POINT_NS + SETTLE_NS), 1e-9 * end) for end in ends]
+
+
+def sweep_stop_ns():
+    return FIRST_NS + (len(SWEEP_POINTS) - 1) * POINT_NS
+
+
+def tuning_sweep(bench, folder):
+    """Search at the trim, then sweep vtune over the control points at the held code.
+
+    Returns the held code and the tune figures (frequency and both amplitudes at each point).
+    """
+    held = search(bench, folder)
+    progress(bench, f"held code {held}")
+    saved = {"ip": "v(i_p)", "in": "v(i_n)", "qp": "v(q_p)", "qn": "v(q_n)",
+             "oip": "v(i_outp)", "oin": "v(i_outn)"}
+    body = held_code(held) + run_and_write(sweep_stop_ns(), saved, "sweep.dat")
+    simulate(bench, folder, deck(folder, "sweep", body, vtune=sweep_source()))
+    table = measure.load_table(folder / "sweep.dat", ["time", *saved])
+    return held, measure.tune_figures(table, sweep_windows())
