@@ -62,7 +62,7 @@ Every bench runs one ngspice thread a simulation. The table gives the user CPU t
      - once
      - 1.4 min
 
-The estimates add up to about 82 CPU-minutes. The whole run of ``.ci/run`` on a clean clone of commit ccbf31b, with an empty HOME, on the same 8-core machine, took 5155 s of user CPU and 52 s of system CPU (87 CPU-minutes against the budget of 180), and 1011 s of wall time. ``signoff run signoff/qvco.toml`` took 5031 s of user CPU and 958 s of wall time, of which its spec check took 645 s and its fault check 312 s; ``signoff run signoff/core.toml`` took 103 s of user CPU and 34 s of wall time, with DRC, LVS and extraction of both drawn cells. The installs and the measurement tests took the rest. In that run the flow bench ran the whole flow and then stopped on a key that the flow's final report repeats, so a whole run with the corrected reader costs the same. The Makefile prints the CPU time of each sign-off run. On a 2-core machine the same CPU time would take about 45 minutes.
+The estimates add up to about 82 CPU-minutes. The whole run of ``.ci/run`` on a clean clone of commit ccbf31b, with an empty HOME, on the same 8-core machine, took 5155 s of user CPU and 52 s of system CPU (87 CPU-minutes against the budget of 180), and 1011 s of wall time. ``signoff run signoff/qvco.toml`` took 5031 s of user CPU and 958 s of wall time, of which its spec check took 645 s and its fault check 312 s; ``signoff run signoff/core.toml`` took 103 s of user CPU and 34 s of wall time, with DRC, LVS and extraction of both drawn cells. The installs and the measurement tests took the rest. In that run the flow bench ran the whole flow and then stopped on a key that the flow's final report repeats. The whole run on commit 53ae2cc, with the corrected reader, took 5306 s of user CPU and 53 s of system CPU (89 CPU-minutes) and 1017 s of wall time. The Makefile prints the CPU time of each sign-off run. On a 2-core machine the same CPU time would take about 45 minutes.
 
 The run on commit 92fe4c9, before the model, the logic's benches and the tank load, took 4101 s of user CPU (69 CPU-minutes) and 881 s of wall time. An earlier run, on the first drawn core, took 17380 s of user CPU (290 CPU-minutes) and 50 minutes of wall time. The design notes (Simulation, CI over its CPU budget) give the cause and the fix, with no sample count or corner cut.
 

@@ -6,7 +6,7 @@ thuja-qvco is a 10 GHz quadrature LC oscillator for the clock-recovery loop of a
 Design
 ------
 
-Two identical cross-coupled npn13G2 cores share the load of a 0.6 nH center-tapped inductor each. A pair of coupling transistors in parallel with each core's switching pair injects the other core's signal, straight into core I and crossed into core Q. An RC lag of about 40 degrees in the coupling drive leaves the mode with Q lagging I as the only one that can start, so the sequence never depends on noise or on the start-up. Inversion-mode MOS varactors (64 fingers a node) tune each tank, and a 420 Ω poly resistor across each tank takes most of its loss, so that the swing moves little with frequency.
+Each of two identical cross-coupled npn13G2 cores is loaded by a 0.6 nH center-tapped inductor. A pair of coupling transistors in parallel with each core's switching pair injects the other core's signal, straight into core I and crossed into core Q. An RC lag of about 40 degrees in the coupling drive leaves the mode with Q lagging I as the only one that can start, so the sequence never depends on noise or on the start-up. Inversion-mode MOS varactors (64 fingers a node) tune each tank, and a 420 Ω poly resistor across each tank takes most of its loss, so that the swing moves little with frequency.
 
 A 5-bit tail DAC sets the current of all four tails. At enable it runs at full scale so that the cores start at once. A successive-approximation search in logic (amp_cal) then trims the code, MSB first, with a peak detector and a StrongARM comparator deciding at each 200 MHz clock whether the tank swing has reached 0.4 V. The search holds the lowest code that reaches it and raises ``done``. Two CML buffers drive the I and Q outputs.
 
@@ -76,7 +76,7 @@ After ``done`` you may move vtune over its whole range. The code stays held, so 
 Results
 -------
 
-Every figure names its source. *Extracted* figures come from transistor-level benches with the drawn quadrature core and tail DAC simulated from their extracted netlists (capacitance only), *schematic* figures from the same benches on the undrawn core, and *model* figures from the Python model (qvco/model.py), which takes its parameters from simulations that its bench makes at the same corner. The extracted and model figures come from the whole CI run of commit ccbf31b (``.ci/run`` on a clean clone), and each row names its bench, which ``signoff sim signoff/qvco.toml BENCH --corner tt`` repeats. The schematic figures come from ``make plots`` (a tune run with ``--schematic``). Figures are at the typical corner (tt, 1.2 V, 27 °C) unless the row says otherwise. The slow corner is ss, 1.08 V, 0 °C with resistors, capacitors and HBTs wcs, and the fast corner ff, 1.32 V, 85 °C with bcs.
+Every figure names its source. *Extracted* figures come from transistor-level benches with the drawn quadrature core and tail DAC simulated from their extracted netlists (capacitance only), *schematic* figures from benches whose blocks are not drawn (the detector and comparator) or from the tune bench run on the undrawn core, and *model* figures from the Python model (qvco/model.py), which takes its parameters from simulations that its bench makes at the same corner. Every figure comes from the whole CI run of commit ccbf31b (``.ci/run`` on a clean clone) except the tuning range on the undrawn core, which comes from the tune run with ``--schematic`` that ``make plots`` makes. Each row names its bench, which ``signoff sim signoff/qvco.toml BENCH --corner tt`` repeats. Figures are at the typical corner (tt, 1.2 V, 27 °C) unless the row says otherwise. The slow corner is ss, 1.08 V, 0 °C with resistors, capacitors and HBTs wcs, and the fast corner ff, 1.32 V, 85 °C with bcs.
 
 .. list-table::
    :header-rows: 1
@@ -220,9 +220,9 @@ Every figure names its source. *Extracted* figures come from transistor-level be
 
 The sign-off's own table words the rows of signoff/qvco.toml as "met on the schematic". The netlists that it simulated for quad_core and tail_dac are the extracted ones (build/signoff/qvco/netlists/quad_core.spice is headed "extracted by the project"), and signoff/core.toml words its row "layout".
 
-Phase noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so the model takes Leeson's formula, L(Δf) = 10·log10[(2·F·k·T/Ps)·(1 + (f0/(2·QL·Δf))²)], with the noise factor F from .noise of the core at its balanced operating point, the loaded Q and the signal power Ps in the tank's loss at 0.4 V. Cyclostationary noise, tail noise folded onto the carrier and flicker noise are left out, so the true figure is likely to be worse.
+Phase noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so the model takes Leeson's formula, L(Δf) = 10·log10[(2·F·k·T/Ps)·(1 + (f0/(2·QL·Δf))²)], with the noise factor F from .noise of the core at its balanced operating point, the loaded Q, and the signal power Ps that the model's trimmed swing (0.405 V at tt) drives into the tank's loss. Cyclostationary noise, tail noise folded onto the carrier and flicker noise are left out, so the true figure is likely to be worse.
 
-The model's I/Q error counts the area mismatch of the core's HBTs only, so it is lower than the iq bench's, which draws every device of the kit that has a mismatch model.
+The model's I/Q error counts the area mismatch of the core's HBTs only, so it is lower than the iq bench's, which draws a mismatch sample for every device in the circuit that the PDK models with mismatch.
 
 Curves
 ------
@@ -272,7 +272,7 @@ amp_cal is synthesised and placed and routed with the PDK's stock OpenROAD flow 
      - 
      - 0
 
-The block is 124 standard cells on a 108 µm square die. The slacks come from the flow's own reports in the whole CI run of commit ccbf31b, in which the flow bench's reader stopped on a key that the flow's final report repeats. The corrected reader gives the same five figures in a development run (``signoff sim signoff/qvco.toml flow``).
+The block is 124 standard cells on a 108 µm square die. The slacks come from the flow's own reports in the whole CI run of commit ccbf31b, in which the flow bench's reader stopped on a key that the flow's final report repeats. The whole CI run of commit 53ae2cc, with the corrected reader, printed the same five figures and gave every other figure of this page unchanged.
 
 The self-checking testbench (rtl/amp_cal_tb.sv) runs the search against a behavioural model of the amplitude against code, for every threshold across the code range, comparator offsets of either sign, the ends of the range, the timing of ``done``, and falls and rises of ``en`` in the middle of a search. The reset test (rtl/amp_cal_reset_tb.sv) fails on any unknown output from time zero. In the CI run of commit ccbf31b the testbench made 20533 checks with no failure, and the reset test sampled 828 outputs with none unknown.
 

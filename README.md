@@ -24,7 +24,7 @@ thuja-qvco is a 10 GHz quadrature LC oscillator for the clock-recovery loop of a
 
 ## Results
 
-The quadrature core and the tail DAC are drawn (layout/), clean in DRC and matched in LVS. Every bench of `signoff/qvco.toml` simulates their extracted netlists (capacitance only, with Magic's fingers merged back into the schematic's devices by layout/merge_fingers.py), and the other blocks as schematics with junction areas and estimated wire loads. The figures below come from the whole CI run of commit ccbf31b (`.ci/run` on a clean clone), at the typical corner (tt, 1.2 V, 27 °C), the slow corner (ss, 1.08 V, 0 °C, resistors, capacitors and HBTs wcs) and the fast corner (ff, 1.32 V, 85 °C, bcs). The source column says whether a figure comes from the extracted core, the schematic (blocks with nothing drawn, or the tune run with `--schematic` that `make plots` makes), the Python model (qvco/model.py, whose phase noise is a Leeson estimate from .noise), the OpenROAD flow or the Icarus testbench. In that run the flow bench stopped on a key that the flow's final report repeats, so the slacks come from the run's own flow reports, and the corrected reader gives the same figures in a development run. `signoff sim signoff/qvco.toml BENCH --corner tt` repeats any row. The datasheet (doc/datasheet.rst) holds the same table, with the curves and the operation.
+The quadrature core and the tail DAC are drawn (layout/), clean in DRC and matched in LVS. Every bench of `signoff/qvco.toml` simulates their extracted netlists (capacitance only, with Magic's fingers merged back into the schematic's devices by layout/merge_fingers.py), and the other blocks as schematics with junction areas and estimated wire loads. The figures below come from the whole CI run of commit ccbf31b (`.ci/run` on a clean clone), at the typical corner (tt, 1.2 V, 27 °C), the slow corner (ss, 1.08 V, 0 °C, resistors, capacitors and HBTs wcs) and the fast corner (ff, 1.32 V, 85 °C, bcs). The source column says whether a figure comes from the extracted core, the schematic (blocks with nothing drawn, or the tune run with `--schematic` that `make plots` makes), the Python model (qvco/model.py, whose phase noise is a Leeson estimate from .noise), the OpenROAD flow or the Icarus testbench. In that run the flow bench stopped on a key that the flow's final report repeats, so the slacks come from the run's own flow reports. The whole CI run of commit 53ae2cc, with the corrected reader, printed the same slacks and gave every other figure unchanged, ending SIGNOFF PASS for `core.toml` and SIGNOFF OPEN for `qvco.toml` with only the amplitude over the control range at the fast corner open. `signoff sim signoff/qvco.toml BENCH --corner tt` repeats any row. The datasheet (doc/datasheet.rst) holds the same table, with the curves and the operation.
 
 | figure | value (tt; slow; fast) | limit | source | bench |
 | --- | --- | --- | --- | --- |
