@@ -17,7 +17,6 @@ BENCH = "model"
 # Control points of the tuning sweep, and the model's finer steps
 POINTS = SWEEP_POINTS
 FINE_POINTS = np.round(np.arange(0.0, 1.2001, 0.02), 3)
-TRIM_VTUNE = TRIM_V
 TRIM_AMPLITUDE = 0.4
 
 # Varactor AC runs: finger counts and channel (vtune) levels, gate at vdd
@@ -57,7 +56,7 @@ def replace_once(text, pattern, replacement, what):
 
 def analog_deck(folder, name, body, netlist=None, probe_tank=False):
     """The oscillator deck with ammeters in the tails, and optionally a probe in series with the I tank."""
-    path = deck(folder, name, body, vtune=f"vtunesource vtune_source 0 {TRIM_VTUNE}")
+    path = deck(folder, name, body)
     text = path.read_text()
 
     # Measure each tail current
@@ -358,7 +357,7 @@ def model_code(tank):
 
     The DAC is binary weighted, so the amplitude at full scale is scaled down by the code.
     """
-    full = tank.at(TRIM_VTUNE, peak=TRIM_AMPLITUDE)
+    full = tank.at(TRIM_V, peak=TRIM_AMPLITUDE)
     per_code = model.amplitude(tank.switching_current, tank.coupling_current, full["alpha"], full["beta"],
                                full["conductance"]) / 31
     return min(31, max(1, math.ceil(TRIM_AMPLITUDE / per_code - 1e-9)))
@@ -429,7 +428,7 @@ def main():
         report("coupling_ratio", currents["icpl"] / currents["isw"])
         fine = [(level, tank.at(level)) for level in FINE_POINTS]
         predictions = [tank.at(level) for level in POINTS]
-        trim = tank.at(TRIM_VTUNE)
+        trim = tank.at(TRIM_V)
         report("amp_model_v", trim["amplitude"])
         report("switching_drive_deg", math.degrees(trim["alpha"]))
         report("coupling_drive_deg", math.degrees(trim["beta"]))
