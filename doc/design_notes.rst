@@ -107,6 +107,8 @@ Logic and cosimulation
 
 **Trial timing 0.1 ns late.** The clock buffer, the bridges, the cosimulation and the and-gates add 0.21 ns at tt and 0.29 ns at the slow corner, more than the 0.2 ns from a clock edge to ``en`` in the benches. The MSB trial therefore reaches the DAC 15.01 ns after ``en`` (15.09 ns slow) and the held code 65.01 to 65.03 ns after it, against 15 ns and 65 ns in the architecture's table. The 80 ns settling limit keeps its margin.
 
+**Flow report with repeated keys.** A test of the flow bench's reader asked that a repeated key in a JSON report fail, and the reader was changed to reject any repeat. The flow's own final report repeats its power and area keys, once for each corner and fill state, so the whole CI run of commit ccbf31b stopped the flow bench after a clean flow. Fix: the reader rejects a repeat only of the keys that it reads (the two worst slacks and the router's violation count), and the test case of the final report now carries the repeated power and area keys.
+
 Detector and comparator
 -----------------------
 
