@@ -1,11 +1,11 @@
 * quadrature accuracy at a fixed code
 .include ../circuits/qvco.sp
 .include next_stage.sp
-.param t_enable=5.7n t_supply=0 t_noise=0
+.param t_enable=5.7n t_supply=0 t_noise=0 band=8
 .include sources.inc
 
 * varactor control through 1 kohm
-vtunesource vtune_source 0 0.75
+vtunesource vtune_source 0 0.4
 rtune vtune_source vtune 1k
 
 * Code 20, the typical held code, straight onto the DAC bits from enable on. The
@@ -18,7 +18,7 @@ vbit2 b2 bit_on 0
 vbit3 b3 0 0
 vbit4 b4 bit_on 0
 
-xdut vdd 0 vref vtune b0 b1 b2 b3 b4 vpk vrep
+xdut vdd 0 vref vtune band0 band1 band2 band3 b0 b1 b2 b3 b4 vpk vrep
 + i_outp i_outn q_outp q_outn i_p i_n q_p q_n qvco_analog
 
 * 100 Mohm from every node to ground helps the saturated full-scale start-up past timestep

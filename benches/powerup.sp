@@ -4,14 +4,14 @@
 .include logic.inc
 
 * Supplies valid at 10 ns, en 1 us later at the first clock edge plus 0.2 ns
-.param t_supply=10n t_enable=1010.7n t_noise=17p
+.param t_supply=10n t_enable=1010.7n t_noise=17p band=8
 .include sources.inc
 
 * varactor control through 1 kohm
-vtunesource vtune_source 0 0.75
+vtunesource vtune_source 0 0.4
 rtune vtune_source vtune 1k
 
-xdut vdd 0 vref vtune clk en code0 code1 code2 code3 code4 clk_buf en_buf cmp
+xdut vdd 0 vref vtune band0 band1 band2 band3 clk en code0 code1 code2 code3 code4 clk_buf en_buf cmp
 + i_outp i_outn q_outp q_outn i_p i_n q_p q_n qvco
 
 * Keep only the last 110 ns, because the whole record at 2 ps would be several hundred MB

@@ -8,6 +8,16 @@ vnext vdd_ns 0 {vdd}
 vrefsource vref_source 0 pwl(0 {t_supply > 0 ? 0 : 1.0} {max(t_supply, 1n)} 1.0)
 rref vref_source vref 100
 
+* band inputs, static CMOS levels through 50 ohm; a deck sets the band number
+vband0 band_source0 0 {vdd*(band - 2*floor(band/2))}
+vband1 band_source1 0 {vdd*(floor(band/2) - 2*floor(band/4))}
+vband2 band_source2 0 {vdd*(floor(band/4) - 2*floor(band/8))}
+vband3 band_source3 0 {vdd*(floor(band/8) - 2*floor(band/16))}
+rband0 band_source0 band0 50
+rband1 band_source1 band1 50
+rband2 band_source2 band2 50
+rband3 band_source3 band3 50
+
 * clock and enable, 50 ps edges through 50 ohm, enable 0.2 ns after a clock edge
 vclock clock_source 0 pulse(0 {vdd} 0.5n 50p 50p 2.45n 5n)
 rclock clock_source clk 50

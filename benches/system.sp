@@ -2,14 +2,14 @@
 .include ../circuits/qvco.sp
 .include next_stage.sp
 .include logic.inc
-.param t_enable=5.7n t_supply=0 t_noise=0
+.param t_enable=5.7n t_supply=0 t_noise=0 band=8
 .include sources.inc
 
 * varactor control through 1 kohm
-vtunesource vtune_source 0 0.75
+vtunesource vtune_source 0 0.4
 rtune vtune_source vtune 1k
 
-xdut vdd 0 vref vtune clk en code0 code1 code2 code3 code4 clk_buf en_buf cmp
+xdut vdd 0 vref vtune band0 band1 band2 band3 clk en code0 code1 code2 code3 code4 clk_buf en_buf cmp
 + i_outp i_outn q_outp q_outn i_p i_n q_p q_n qvco
 
 * 100 Mohm from every node to ground helps the saturated full-scale start-up past timestep

@@ -1,5 +1,5 @@
 * bias
-.subckt bias vdd vss vref nbias nbias_d nbias_b vbase
+.subckt bias vdd vss vref nbias nbias_d nbias_b vbase tap1 tap2 tap3 tap4
 
 * reference
 * 5.6 kohm sets 83 uA at typical, so vref gives no more than 100 uA at the fast corner
@@ -35,5 +35,28 @@ xbase_resistor vdd vbase vss rppd w=4u l=2.8u
 xbase_sink vbase nbias_d vss vss sg13_lv_nmos w=26u l=1u ng=13
 * referred to vdd like vbase itself
 xbase_decouple vbase vdd cap_cmim w=50u l=50u
+
+* varactor taps
+* A ladder of rhigh on vref sets the slices' gate biases at 0.55, 0.70, 0.85 and 1.00 times vref and
+* draws 6 uA, which keeps vref within its 150 uA at the fast corner. Each tap feeds the same slice on all
+* four tank nodes at once, so its noise moves them together and is low-passed near 100 kHz. The
+* slices' gate leakage, about 0.2 uA a tap, flows through the filter resistor, which is therefore
+* kept to 100 kohm.
+xladder4 vref ladder3 vss rhigh w=0.5u l=9.2u
+xladder3 ladder3 ladder2 vss rhigh w=0.5u l=9.2u
+xladder2 ladder2 ladder1 vss rhigh w=0.5u l=9.2u
+xladder1 ladder1 vss vss rhigh w=0.5u l=33.7u
+xfilter4 vref tap4 vss rhigh w=0.5u l=36.8u
+xfilter3 ladder3 tap3 vss rhigh w=0.5u l=36.8u
+xfilter2 ladder2 tap2 vss rhigh w=0.5u l=36.8u
+xfilter1 ladder1 tap1 vss rhigh w=0.5u l=36.8u
+xhold4a tap4 vss cap_cmim w=57.7u l=57.7u
+xhold4b tap4 vss cap_cmim w=57.7u l=57.7u
+xhold3a tap3 vss cap_cmim w=57.7u l=57.7u
+xhold3b tap3 vss cap_cmim w=57.7u l=57.7u
+xhold2a tap2 vss cap_cmim w=57.7u l=57.7u
+xhold2b tap2 vss cap_cmim w=57.7u l=57.7u
+xhold1a tap1 vss cap_cmim w=57.7u l=57.7u
+xhold1b tap1 vss cap_cmim w=57.7u l=57.7u
 
 .ends bias

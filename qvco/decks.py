@@ -17,28 +17,39 @@ ENABLE_NS = 5.7
 # The search holds its code at the 13th clock edge after enable, 70.5 ns; the bits settle well within 2 ns
 SEARCH_NS = 73.0
 # vtune at the trim, near the middle of the band, through 1 kohm as in every bench
-TRIM_V = 0.75
+TRIM_V = 0.4
 TRIM_VTUNE = f"vtunesource vtune_source 0 {TRIM_V}"
 
-# Control points of the tuning sweep in volts. The first point holds from time zero, so the
-# start-up from enable (5.7 ns) settles by 14 ns. After each step the frequency is within 0.02 %
-# of its final value in 8 ns, and is read over the next 5 ns.
-SWEEP_POINTS = [0.0, 0.3, 0.6, 0.9, 1.2]
-FIRST_NS = 19.0
-POINT_NS = 13.0
-SETTLE_NS = 8.0
+# Control points of the tuning sweep in volts, 0.1 V apart. The first point holds from time zero,
+# so the start-up from enable (5.7 ns) settles by 14 ns. Each later point is read over the last
+# 2.5 ns of its 6 ns, against the vtune node's own mean there, which the 1 kohm source drives
+# through the slices' capacitance.
+SWEEP_POINTS = [round(0.1 * step, 1) for step in range(13)]
+FIRST_NS = 16.0
+POINT_NS = 6.0
+SETTLE_NS = 3.5
 EDGE_NS = 0.05
+
+# Band search: the oscillator at a mid-scale code and the trim's vtune, each band in turn from 0
+# to 15, the band switches' gate RC (about 1 ns) settling for 1.5 ns and the frequency read over
+# the next 2.5 ns. The band whose frequency lies nearest the middle of 9.7 to 10.3 GHz is chosen.
+BANDS = 16
+BAND_CODE = 16
+BAND_FIRST_NS = 16.0
+BAND_NS = 4.0
+BAND_SETTLE_NS = 1.5
+TARGET_GHZ = 10.0
 
 # The whole circuit, for the search
 WHOLE = """
-xdut vdd 0 vref vtune clk en code0 code1 code2 code3 code4 clk_buf en_buf cmp
+xdut vdd 0 vref vtune band0 band1 band2 band3 clk en code0 code1 code2 code3 code4 clk_buf en_buf cmp
 + i_outp i_outn q_outp q_outn i_p i_n q_p q_n qvco
 """
 
 # The oscillator with its detector and buffers alone, for a held code. The comparator and
 # the interface cells do not touch the tanks at a held code, and hold most of the MOS devices.
 ANALOG = """
-xdut vdd 0 vref vtune b0 b1 b2 b3 b4 vpk vrep
+xdut vdd 0 vref vtune band0 band1 band2 band3 b0 b1 b2 b3 b4 vpk vrep
 + i_outp i_outn q_outp q_outn i_p i_n q_p q_n qvco_analog
 """
 
@@ -61,18 +72,22 @@ def logic_fragment(folder):
     return project_file("benches/logic.inc").replace("$ROOT/build/rtl/amp_cal.vvp", "./amp_cal.vvp")
 
 
-def deck(folder, name, body, vtune=TRIM_VTUNE):
-    """Write a deck from the sign-off header and netlist, the top level, the sources and a body."""
+def deck(folder, name, body, vtune=TRIM_VTUNE, band=None):
+    """Write a deck from the sign-off header and netlist, the top level, the sources and a body.
+
+    With no band, the body must drive the band inputs itself.
+    """
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    sources = project_file("benches/sources.inc")
     parts = [
         f"* {name}",
         header,
         f'.include "{netlist}"',
         project_file("circuits/qvco.sp"),
         project_file("benches/next_stage.sp"),
-        f".param t_enable={ENABLE_NS}n t_supply=0 t_noise=0",
-        project_file("benches/sources.inc"),
+        f".param t_enable={ENABLE_NS}n t_supply=0 t_noise=0 band={0 if band is None else band}",
+        sources if band is not None else re.sub(r"(?m)^vband\d .*\n", "", sources),
         vtune,
         "rtune vtune_source vtune 1k",
         body,
@@ -113,12 +128,36 @@ wrdata {data} {columns}
 """
 
 
-def search(bench, folder):
-    """Run the search on the whole circuit at the trim's vtune, as in the system bench, and return the held code."""
+def band_search(bench, folder):
+    """Step the band inputs through every band at the trim's vtune and a held code.
+
+    Returns the chosen band and the frequency of each band in GHz.
+    """
+    ends = [BAND_FIRST_NS + band * BAND_NS for band in range(BANDS)]
+    sources = []
+    for bit in range(4):
+        corners = []
+        for band, end in enumerate(ends):
+            start = end - BAND_NS if band else 0.0
+            level = "{vdd}" if band >> bit & 1 else "0"
+            corners += [f"{start:g}n {level}", f"{end - EDGE_NS:g}n {level}"]
+        sources.append(f"vband{bit} band_source{bit} 0 pwl(" + " ".join(corners) + ")")
+    saved = {"oip": "v(i_outp)", "oin": "v(i_outn)"}
+    body = "\n".join(sources) + "\n" + held_code(BAND_CODE) + run_and_write(ends[-1], saved, "bands.dat")
+    simulate(bench, folder, deck(folder, "bands", body))
+    table = measure.load_table(folder / "bands.dat", ["time", *saved])
+    windows = [(1e-9 * (end - BAND_NS + BAND_SETTLE_NS), 1e-9 * end) for end in ends]
+    frequencies = [measure.frequency(table["time"], table["oip"] - table["oin"], t0, t1) * 1e-9
+                   for t0, t1 in windows]
+    return measure.nearest_band(frequencies, TARGET_GHZ), frequencies
+
+
+def search(bench, folder, band):
+    """Run the search on the whole circuit at the trim's vtune and a band, as in the system bench, and return the held code."""
     saved = {"ip": "v(i_p)", "in": "v(i_n)", "en": "v(en)"}
     saved |= {f"b{bit}": f"v(xdut.b{bit})" for bit in range(5)}
     body = logic_fragment(folder) + WHOLE + run_and_write(SEARCH_NS, saved, "search.dat")
-    simulate(bench, folder, deck(folder, "search", body))
+    simulate(bench, folder, deck(folder, "search", body, band=band))
     table = measure.load_table(folder / "search.dat", ["time", *saved])
     return measure.code_from_bits(table)
 
@@ -152,15 +191,19 @@ def sweep_stop_ns():
 
 
 def tuning_sweep(bench, folder):
-    """Search at the trim, then sweep vtune over the control points at the held code.
+    """Band search and trim, then sweep vtune over the control points at the held code and band.
 
-    Returns the held code and the tune figures (frequency and both amplitudes at each point).
+    Returns the band, the held code and the tune figures (frequency, vtune and both amplitudes at
+    each point, then the band's ends, margins and gains).
     """
-    held = search(bench, folder)
+    band, band_frequencies = band_search(bench, folder)
+    progress(bench, f"band {band}")
+    held = search(bench, folder, band)
     progress(bench, f"held code {held}")
     saved = {"ip": "v(i_p)", "in": "v(i_n)", "qp": "v(q_p)", "qn": "v(q_n)",
-             "oip": "v(i_outp)", "oin": "v(i_outn)"}
+             "oip": "v(i_outp)", "oin": "v(i_outn)", "vt": "v(vtune)"}
     body = held_code(held) + run_and_write(sweep_stop_ns(), saved, "sweep.dat")
-    simulate(bench, folder, deck(folder, "sweep", body, vtune=sweep_source()))
+    simulate(bench, folder, deck(folder, "sweep", body, vtune=sweep_source(), band=band))
     table = measure.load_table(folder / "sweep.dat", ["time", *saved])
-    return held, measure.tune_figures(table, sweep_windows())
+    figures = [("band_f_ghz", f) for f in band_frequencies] + measure.tune_figures(table, sweep_windows())
+    return band, held, figures

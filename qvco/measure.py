@@ -11,6 +11,8 @@ SETTLE_LOW_V = 0.3
 SETTLE_HIGH_V = 0.5
 CODE_THRESHOLD_V = 0.4
 HYSTERESIS = 0.1
+BAND_LOW_GHZ = 9.7
+BAND_HIGH_GHZ = 10.3
 
 SYSTEM_COLUMNS = [
     "time", "ip", "in", "qp", "qn", "oip", "oin", "oqp", "oqn",
@@ -399,19 +401,77 @@ def core_figures(table, t0, t1):
     ]
 
 
+def local_gains(levels, frequencies):
+    """Slope of frequency against control at each point, from its neighbours on both sides.
+
+    The end points take the one segment that they have. Levels must rise.
+    """
+    levels = np.asarray(levels, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if levels.size < 2 or levels.size != frequencies.size:
+        raise MeasureError(f"{levels.size} control levels against {frequencies.size} frequencies")
+    if np.any(np.diff(levels) <= 0):
+        raise MeasureError("control levels do not rise")
+    before = np.r_[0, np.arange(levels.size - 1)]
+    after = np.r_[np.arange(1, levels.size), levels.size - 1]
+    return (frequencies[after] - frequencies[before]) / (levels[after] - levels[before])
+
+
+def gain_ratio(levels, frequencies, low=BAND_LOW_GHZ, high=BAND_HIGH_GHZ):
+    """Largest over smallest local gain among the points whose frequency lies within low to high."""
+    gains = local_gains(levels, frequencies)
+    inside = (np.asarray(frequencies) >= low) & (np.asarray(frequencies) <= high)
+    if inside.sum() < 2:
+        raise MeasureError(f"{inside.sum()} control points within {low} to {high} GHz, at least 2 needed")
+    chosen = gains[inside]
+    if np.any(chosen <= 0):
+        raise MeasureError("the frequency does not rise with the control within the band")
+    return chosen.max() / chosen.min()
+
+
+def band_margins(f_min, f_max, low=BAND_LOW_GHZ, high=BAND_HIGH_GHZ):
+    """Per cent by which the band reaches past the required range, below and above."""
+    return 100 * (low - f_min) / low, 100 * (f_max - high) / high
+
+
+def nearest_band(frequencies, target):
+    """Index of the band whose frequency lies nearest the target; the lower band on a tie."""
+    if not len(frequencies):
+        raise MeasureError("no band frequencies")
+    errors = [abs(f - target) for f in frequencies]
+    return int(np.argmin(errors))
+
+
 def tune_figures(table, windows):
-    """Frequency and both tank amplitudes in each window, then the band's ends."""
+    """Frequency, control and both tank amplitudes in each window, then the band's ends, margins and gains."""
     time = table["time"]
-    figures, frequencies = [], []
+    figures, frequencies, levels = [], [], []
     for t0, t1 in windows:
         f = frequency(time, table["oip"] - table["oin"], t0, t1) * 1e-9
+        level = float(table["vt"][window_mask(time, t0, t1)].mean())
         frequencies.append(f)
+        levels.append(level)
         figures += [
+            ("vtune_v", level),
             ("f_ghz", f),
             ("amp_v", peak_amplitude(time, table["ip"] - table["in"], t0, t1)),
             ("amp_v", peak_amplitude(time, table["qp"] - table["qn"], t0, t1)),
         ]
-    return figures + [("f_min_ghz", min(frequencies)), ("f_max_ghz", max(frequencies))]
+    figures += [("gain_ghz_per_v", gain) for gain in local_gains(levels, frequencies)]
+    f_min, f_max = min(frequencies), max(frequencies)
+    below, above = band_margins(f_min, f_max)
+    return figures + [("f_min_ghz", f_min), ("f_max_ghz", f_max), ("margin_low_pct", below),
+                      ("margin_high_pct", above), ("gain_ratio", gain_ratio(levels, frequencies))]
+
+
+def pushing(frequencies, supplies):
+    """Largest frequency change per volt of supply from the first point to each other point, in GHz/V."""
+    if len(frequencies) < 2 or len(frequencies) != len(supplies):
+        raise MeasureError(f"{len(frequencies)} frequencies against {len(supplies)} supplies")
+    slopes = [(f - frequencies[0]) / (v - supplies[0]) for f, v in zip(frequencies[1:], supplies[1:])]
+    if any(not np.isfinite(slope) for slope in slopes):
+        raise MeasureError("a supply step of zero")
+    return max(slopes, key=abs)
 
 
 def format_figure(name, value):
@@ -450,7 +510,7 @@ def main(argv=None):
         elif args.command == "core":
             needed = ["time", "ip", "in", "qp", "qn"]
         else:
-            needed = ["time", "ip", "in", "qp", "qn", "oip", "oin"]
+            needed = ["time", "ip", "in", "qp", "qn", "oip", "oin", "vt"]
         table = load_table(args.datafile, needed)
         progress(f"read {args.datafile}, {table['time'].size} rows to "
                  f"{table['time'][-1] * 1e9:.3g} ns")
