@@ -33,15 +33,16 @@ build/layout/%.gds: layout/%.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd output=$@ -r $<
 
 # Magic's extraction has a device for every finger, and the whole-circuit benches simulate
-# the drawn cells with their fingers merged back, which is several times faster
+# the drawn cells with their fingers merged back, which is several times faster. RF-mode
+# devices come back as the schematic's instance copied by m.
 merged: $(DRAWN:%=build/merged/%.spice)
 
 build/extracted/%.spice: build/layout/%.gds layout/extract.toml circuits/%.sp
 	$(SIGNOFF) extract layout/extract.toml $*
 
-build/merged/%.spice: build/extracted/%.spice layout/merge_fingers.py
+build/merged/%.spice: build/extracted/%.spice layout/merge_fingers.py circuits/%.sp
 	mkdir -p build/merged
-	$(PYTHON) layout/merge_fingers.py $< $@
+	$(PYTHON) layout/merge_fingers.py $< $@ --schematic circuits/$*.sp
 
 # whole oscillator at the typical corner
 system: all

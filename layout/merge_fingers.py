@@ -41,13 +41,50 @@ def parse_device(line, number_of_line):
     return name, drain, gate, source, bulk, model, parameters
 
 
-def merge(text):
+def rf_instances(text, cell):
+    """Finger count and copies of each MOS that the schematic runs in the kit's RF mode.
+
+    The key is that of a merged group (model, length, gate, bulk, channel nets), read from the
+    subcircuit's own lines, where each RF device is one instance of a few fingers copied by m.
+    """
+    instances, inside, seen = {}, False, False
+    lines = text.replace("\n+", " ").splitlines()
+    for number_of_line, line in enumerate(lines, start=1):
+        fields = line.split(";")[0].split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = len(fields) > 1 and fields[1] == cell
+            seen = seen or inside
+            continue
+        if fields[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside and len(fields) >= 6 and fields[0][0] in "Xx" and fields[5] in MOS_MODELS:
+            name, drain, gate, source, bulk, model, parameters = parse_device(" ".join(fields), number_of_line)
+            if int(number(parameters.get("rfmode", "0"))) != 1:
+                continue
+            key = (model, number(parameters["l"]), gate.lower(), bulk.lower(), tuple(sorted((drain.lower(), source.lower()))))
+            if key in instances:
+                raise NetlistError(f"line {number_of_line}: {name} repeats the connections of another RF device")
+            instances[key] = (int(number(parameters.get("ng", "1"))), int(number(parameters.get("m", "1"))))
+    if not seen:
+        raise NetlistError(f"no subcircuit {cell} in the schematic")
+    return instances
+
+
+def merge(text, rf=None):
     """Netlist text with parallel MOS fingers merged and shorted dummies dropped.
 
     Fingers merge when they share model, length, gate, bulk and the pair of channel nets.
     Widths, junction areas and perimeters add up and the finger count becomes ng. HBTs get
     the schematic's selft=0 back, since self-heating stalls the simulation.
+
+    A group that the schematic runs in the RF mode (rf, from rf_instances) is written instead as
+    the schematic's instance copied by m, with rfmode=1, because the RF card's gate and bulk
+    resistances are fixed per instance and a single wide device would concentrate them.
     """
+    rf = {} if rf is None else rf
     lines = text.splitlines()
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise NetlistError("no .subckt line")
@@ -83,17 +120,32 @@ def merge(text):
         else:
             kept.append(line)
 
-    output = []
+    output, found = [], set()
     for item in kept:
         if isinstance(item, str):
             output.append(item)
             continue
-        model, _, gate, bulk, _ = item
+        model, length, gate, bulk, channel = item
         group = groups[item]
+        rf_key = (model, length, gate.lower(), bulk.lower(), tuple(net.lower() for net in channel))
+        if rf_key in rf:
+            fingers, copies = rf[rf_key]
+            found.add(rf_key)
+            if group["fingers"] != fingers * copies:
+                raise NetlistError(f"{group['name']} has {group['fingers']} fingers on gate {gate}, "
+                                   f"the schematic {copies} copies of {fingers}")
+            sums = " ".join(f"{k}={group['sums'][k] / copies:.6g}" for k in SUMMED)
+            other = " ".join(f"{k}={v}" for k, v in group["other"].items() if k not in ("w", "m", "rfmode"))
+            output.append(f"{group['name']} {group['drain']} {gate} {group['source']} {bulk} {model} "
+                          f"{sums} ng={fingers} m={copies} rfmode=1 {other}".rstrip())
+            continue
         sums = " ".join(f"{k}={group['sums'][k]:.6g}" for k in SUMMED)
         other = " ".join(f"{k}={v}" for k, v in group["other"].items() if k != "w")
         output.append(f"{group['name']} {group['drain']} {gate} {group['source']} {bulk} {model} "
                       f"{sums} ng={group['fingers']} {other}".rstrip())
+    missing = sorted(set(rf) - found)
+    if missing:
+        raise NetlistError(f"no extracted device for the RF devices on gates {', '.join(key[2] for key in missing)}")
     return "\n".join(output) + "\n", len(order), dropped
 
 
@@ -101,12 +153,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 layout/merge_fingers.py")
     parser.add_argument("extracted")
     parser.add_argument("merged")
+    parser.add_argument("--schematic", help="the cell's schematic, whose RF-mode devices keep their instances")
+    parser.add_argument("--cell", help="the subcircuit in the schematic (default: the merged file's name)")
     args = parser.parse_args(argv)
     path = Path(args.extracted)
     try:
         if not path.is_file():
             raise NetlistError(f"{path}: not found")
-        text, devices, dropped = merge(path.read_text())
+        rf = None
+        if args.schematic:
+            schematic = Path(args.schematic)
+            if not schematic.is_file():
+                raise NetlistError(f"{schematic}: not found")
+            rf = rf_instances(schematic.read_text(), args.cell or Path(args.merged).stem)
+        text, devices, dropped = merge(path.read_text(), rf)
     except NetlistError as error:
         print(f"merge_fingers: error: {path}: {error}", file=sys.stderr)
         return 1

@@ -79,3 +79,47 @@ def test_command_fails_on_missing_file(tmp_path, capsys):
     assert status == 1
     assert "not found" in capsys.readouterr().err
     assert not (tmp_path / "out.spice").exists()
+
+
+RF_SCHEMATIC = ROOT / "tests/cases/rf_schematic.sp"
+RF_CASE = ROOT / "tests/cases/extracted_rf.spice"
+
+
+def rf_merge(extracted=None, schematic=None):
+    rf = merge_fingers.rf_instances((schematic or RF_SCHEMATIC.read_text()), "sample")
+    return devices(merge_fingers.merge(extracted or RF_CASE.read_text(), rf)[0])
+
+
+def test_rf_devices_keep_their_instances():
+    merged = rf_merge()
+    slice_line = merged["X0"][1]
+    assert merged["X0"][0] == ["vtune", "gate", "vtune", "vss", "sg13_lv_nmos"]
+    assert slice_line["ng"] == "4" and slice_line["m"] == "3" and slice_line["rfmode"] == "1"
+    assert float(slice_line["w"]) == pytest.approx(4e-6)
+    assert float(slice_line["ad"]) == pytest.approx(0.8e-12)
+
+    # The switch's flipped fingers still add up per instance, and the plain source merges as before
+    switch = merged["X12"][1]
+    assert switch["ng"] == "8" and switch["m"] == "2" and switch["rfmode"] == "1"
+    assert float(switch["w"]) == pytest.approx(16e-6)
+    assert float(switch["ad"]) + float(switch["as"]) == pytest.approx(8 * 0.8e-12 / 2 * 2)
+    source = merged["X28"][1]
+    assert source["ng"] == "2" and "m" not in source and "rfmode" not in source
+
+
+def test_rf_finger_count_must_match_the_schematic():
+    short = "\n".join(line for line in RF_CASE.read_text().splitlines() if not line.startswith("X11 "))
+    with pytest.raises(NetlistError, match="11 fingers"):
+        rf_merge(extracted=short)
+
+
+def test_rf_device_missing_from_the_extraction_fails():
+    without = "\n".join(line for line in RF_CASE.read_text().splitlines()
+                        if not (line.startswith("X") and " gate " in line))
+    with pytest.raises(NetlistError, match="gate"):
+        rf_merge(extracted=without)
+
+
+def test_rf_schematic_without_the_cell_fails():
+    with pytest.raises(NetlistError, match="no subcircuit"):
+        merge_fingers.rf_instances(RF_SCHEMATIC.read_text(), "other")
