@@ -1,5 +1,9 @@
 # thuja-qvco build
 
+# Fail a recipe when any command of a pipe fails, not only the last
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -ec
+
 PYTHON ?= python3
 SIGNOFF ?= signoff
 KLAYOUT ?= klayout
@@ -45,6 +49,7 @@ build/merged/%.spice: build/extracted/%.spice layout/merge_fingers.py
 
 # whole oscillator at the typical corner
 system: all
+	@echo "make system: the whole oscillator at tt, about 5 CPU-minutes on one ngspice thread, with no output until its figures"
 	$(SIGNOFF) sim signoff/qvco.toml system --corner tt
 
 # logic testbench and reset test in Icarus
@@ -73,13 +78,22 @@ crossings: all
 
 powerup: all
 	$(SIGNOFF) sim benches/offline.toml powerup --corner slow --out build/powerup | tee build/powerup.log
+	@grep -Eq '^powerup slow: [A-Za-z_][A-Za-z0-9_]*=' build/powerup.log || \
+		{ echo "make powerup: the run printed no figures (no line 'powerup slow: name=value'), see build/powerup.log" >&2; exit 1; }
 
 # datasheet curves from the last sign-off run, and a tune run on the schematic core
+SIGNOFF_RUN := build/signoff/qvco
+PLOT_INPUTS := $(SIGNOFF_RUN)/spec/system/tt/system.dat \
+	$(foreach corner,slow tt fast,$(SIGNOFF_RUN)/spec/tune/$(corner)/command.log $(SIGNOFF_RUN)/spec/model/$(corner)/model_curves.csv)
+
 plots: layout
+	@for input in $(PLOT_INPUTS); do \
+		[ -f $$input ] || { echo "make plots: no sign-off run to plot ($$input is missing); run make test or signoff run signoff/qvco.toml first" >&2; exit 1; }; \
+	done
 	$(SIGNOFF) sim signoff/qvco.toml tune --corner tt --schematic --out build/schematic
-	$(PYTHON) doc/plot_tuning.py build/signoff/qvco doc/tuning.png
-	PYTHONPATH=. $(PYTHON) doc/plot_calibration.py build/signoff/qvco doc/calibration.png
-	$(PYTHON) doc/plot_model.py build/signoff/qvco build/schematic doc
+	$(PYTHON) doc/plot_tuning.py $(SIGNOFF_RUN) doc/tuning.png
+	PYTHONPATH=. $(PYTHON) doc/plot_calibration.py $(SIGNOFF_RUN) doc/calibration.png
+	$(PYTHON) doc/plot_model.py $(SIGNOFF_RUN) build/schematic doc
 	for cell in $(DRAWN); do $(PYTHON_EXE) doc/plot_layout.py build/layout/$$cell.gds doc/$$cell.png; done
 
 clean:

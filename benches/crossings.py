@@ -1,6 +1,7 @@
 """Corner crossings outside CI"""
 
 import argparse
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -15,6 +16,9 @@ CROSSINGS = {
     "passives_high_band": "ss MOS, HBTs wcs, res and cap bcs, 1.08 V, 0 °C",
 }
 BENCHES = ["dac", "detector", "iq", "system", "tune"]
+
+# signoff prints a run's figures as name=value words, or the reason that the run failed in their place
+FIGURE = re.compile(r"[A-Za-z_]\w*=")
 
 
 def progress(message):
@@ -39,13 +43,14 @@ def result(corner, bench, folder):
         return corner, bench, None, "not run"
     text = log.read_text(errors="replace")
     lines = [line for line in text.splitlines() if line.startswith(f"{bench} {corner}:")]
-    figures = lines[-1].split(":", 1)[1].strip() if lines else ""
+    summary = lines[-1].split(":", 1)[1].strip() if lines else ""
     rows = [line.strip() for line in text.splitlines() if line.startswith("row ")]
-    # signoff exits non-zero when a row is missed, too; a run failed when it printed no figures
-    if "=" not in figures.split(":", 1)[0]:
-        reason = figures or next((line for line in reversed(text.splitlines()) if line.strip()), "no output")
+
+    # Judge the run by its figures, because signoff also exits non-zero when a row is missed
+    if not FIGURE.match(summary):
+        reason = summary or next((line for line in reversed(text.splitlines()) if line.strip()), "no output")
         return corner, bench, None, reason
-    return corner, bench, "; ".join([figures] + rows), ""
+    return corner, bench, "; ".join([summary] + rows), ""
 
 
 def write_record(results, path):
@@ -94,10 +99,17 @@ def main():
     runs = [(corner, bench) for corner in (args.corner or CROSSINGS) for bench in (args.bench or BENCHES)]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         list(pool.map(lambda run: simulate(*run, folder), runs))
-    # The record holds every crossing and bench, from the last run of each in the folder
+
+    # Record every crossing and bench, from the last run of each in the folder
     results = [result(corner, bench, folder) for corner in CROSSINGS for bench in BENCHES]
     write_record(results, args.record)
     progress(f"wrote {args.record}, {sum(r[2] is None for r in results)} of {len(results)} runs failed or not run")
+
+    # Fail on any run of this call that printed no figures
+    failed = [f"{bench} at {corner}" for corner, bench, figures, _ in results if figures is None and (corner, bench) in runs]
+    if failed:
+        progress(f"{len(failed)} of {len(runs)} runs printed no figures: {', '.join(failed)}")
+        return 1
     return 0
 
 

@@ -92,7 +92,7 @@ Tail DAC and bias
 
 **Settling hidden by the wrong reference.** The first DAC bench took the current 5 ns after a step as its final value and showed 2 ns of settling. The nbias disturbance recovers with C/gm of about 50 ns, so the bench now measures against each code's static current. A step that turns units off is still 1.2 to 2.1 % low after one 5 ns trial, about 0.3 LSB of amplitude.
 
-**Power-up time.** A development deck of the bias block at the slow corner, with vdd and vref ramped together in 10 ns, brings nbias within 1 % of its final value 0.51 µs after the supply is valid (0.41 µs at tt). The 59 pF reservoir sets this, about 60 ns for each of its eight plates. The port table therefore asks for 1 µs between valid supplies and ``en``. The whole circuit was then run from the ramp (``make powerup`` on commit a10cab7: slow corner, extracted core, vdd and vref valid at 10 ns, ``en`` at 1010.7 ns). Just before ``en``, nbias is 0.56682 V, against 0.56683 V in a development operating-point run of the same deck with the supplies held. The search that follows holds code 15 and settles in 37.03 ns, with an amplitude of 0.407 V, a lag of 89.97 degrees, 6.31 mA and a peak collector-emitter voltage of 1.365 V, the figures of the slow system bench, which starts from the operating point. Before ``en`` the circuit draws 2.42 mA.
+**Power-up time.** A development deck of the bias block at the slow corner, with vdd and vref ramped together in 10 ns, brings nbias within 1 % of its final value 0.51 µs after the supply is valid (0.41 µs at tt). The 59 pF reservoir sets this, about 60 ns for each of its eight plates. The port table therefore asks for 1 µs between valid supplies and ``en``. The whole circuit was then run from the ramp (``make powerup`` on commit a10cab7: slow corner, extracted core, vdd and vref valid at 10 ns, ``en`` at 1010.7 ns). Just before ``en``, nbias is 0.56682 V, against 0.56683 V in a development operating-point run of the same deck with the supplies held. The search that follows holds code 15 and settles in 37.03 ns, with an amplitude of 0.407 V, a lag of 89.97 degrees, 6.31 mA and a peak collector-emitter voltage of 1.365 V, the figures of the slow system bench, which starts from the operating point. Before ``en`` the circuit draws 2.42 mA. That run predates the tank load and was not repeated, and the bias block has not changed since.
 
 **Mirror length mismatch.** A bias mirror left at L = 0.5 µm, after the DAC moved to L = 0.3 µm, tripled the detector bias current and pulled vbase down by more than 100 mV. Fix: the mirror takes the DAC's channel length.
 

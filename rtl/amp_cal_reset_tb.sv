@@ -7,7 +7,7 @@ module amp_cal_reset_tb;
     localparam int PERIOD_PS = 5000;
     localparam int SAMPLE_PS = 1000;
     localparam int DECISION_PS = 1900;
-    localparam logic [4:0] TRIM_CODE = 5'd11;
+    localparam logic [4:0] TRIP_CODE = 5'd11;
 
     logic clk = 1'b0;
 
@@ -43,11 +43,11 @@ module amp_cal_reset_tb;
 
     always #(PERIOD_PS / 2) clk = ~clk;
 
-    // Compare a monotonic amplitude with the trim point
+    // Trip at a fixed test code and above
     // cmp stays unknown until the first decision, as a latch does at power-up.
     always @(posedge clk) begin
-        cmp_quiet <= #(DECISION_PS) (en_quiet === 1'b1) && (code_quiet >= TRIM_CODE);
-        cmp_driven <= #(DECISION_PS) (en_driven === 1'b1) && (code_driven >= TRIM_CODE);
+        cmp_quiet <= #(DECISION_PS) (en_quiet === 1'b1) && (code_quiet >= TRIP_CODE);
+        cmp_driven <= #(DECISION_PS) (en_driven === 1'b1) && (code_driven >= TRIP_CODE);
     end
 
     // Count unknown outputs, one bit at a time

@@ -20,8 +20,8 @@ module amp_cal_tb;
     logic       done;
 
     // Amplitude model and comparator, in volts
-    // The default shape gives 0.407 V at code 11 and 0.96 V at code 31, as the
-    // extracted core does at tt. A decision takes up to 1.9 ns at the slow corner.
+    // The default test shape first reaches 0.4 V at code 11 and gives 0.96 V at
+    // code 31. It is not fitted to the circuit. A decision comes 1.9 ns after the edge.
     real gain_v = 0.04144;
     real compression = 91.6;
     real reference_v = 0.4;
@@ -204,7 +204,7 @@ module amp_cal_tb;
             #(SAMPLE_PS) check_idle("start", "while en is low");
         end
 
-        // Trim point of the typical corner
+        // Default shape at a 0.4 V reference
         shape(0.04144, 91.6);
         reference_v = 0.4;
         offset_v = 0.0;

@@ -81,7 +81,7 @@ The plots are made by `make plots` from the sign-off run's logs and a schematic 
 | --- | --- | --- |
 | vdd, vss | supply | 1.08 to 1.32 V |
 | vref | input | 1.00 V reference, at most 150 µA drawn |
-| en | input | asynchronous enable (CMOS). Raise it at least 1 µs after vdd and vref are valid, so that nbias has settled (0.51 µs at the slow corner, from a development run of the bias block schematic; `make powerup` on commit a10cab7 ran the whole circuit from a supply ramp at the slow corner on the extracted core: at `en`, nbias was within 0.01 mV of the value that a development operating-point run of the same deck gives, and the search held the code of the slow system bench in the same time; that run predates the tank load and was not repeated, and the bias block has not changed since) |
+| en | input | asynchronous enable (CMOS). Raise it at least 1 µs after vdd and vref are valid, so that nbias has settled (design notes, Power-up time) |
 | clk | input | 200 MHz search clock (CMOS) |
 | vtune | input | varactor control, 0 to 1.2 V, frequency rises with it. Hold it at 0.75 V from enable until `done` rises, because the trim is made there, near the middle of the band (9.89 GHz at tt, 10.24 GHz slow, 9.74 GHz fast) |
 | i_outp, i_outn, q_outp, q_outn | output | CML outputs, Q lagging I by 90 degrees |
