@@ -13,6 +13,8 @@ CODE_THRESHOLD_V = 0.4
 HYSTERESIS = 0.1
 BAND_LOW_GHZ = 9.7
 BAND_HIGH_GHZ = 10.3
+# A supply step below 1 % of nominal means that the pushing deck's step times did not take.
+MIN_SUPPLY_STEP = 0.01
 
 SYSTEM_COLUMNS = [
     "time", "ip", "in", "qp", "qn", "oip", "oin", "oqp", "oqn",
@@ -410,6 +412,8 @@ def local_gains(levels, frequencies):
     frequencies = np.asarray(frequencies, dtype=float)
     if levels.size < 2 or levels.size != frequencies.size:
         raise MeasureError(f"{levels.size} control levels against {frequencies.size} frequencies")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(frequencies))):
+        raise MeasureError("a control level or frequency is not finite")
     if np.any(np.diff(levels) <= 0):
         raise MeasureError("control levels do not rise")
     before = np.r_[0, np.arange(levels.size - 1)]
@@ -418,19 +422,29 @@ def local_gains(levels, frequencies):
 
 
 def gain_ratio(levels, frequencies, low=BAND_LOW_GHZ, high=BAND_HIGH_GHZ):
-    """Largest over smallest local gain among the points whose frequency lies within low to high."""
+    """Largest over smallest local gain among the points whose frequency lies within low to high.
+
+    Every segment that touches such a point must rise as well, because a central gain spans two
+    segments and stays positive across a dip in one of them.
+    """
     gains = local_gains(levels, frequencies)
-    inside = (np.asarray(frequencies) >= low) & (np.asarray(frequencies) <= high)
+    frequencies = np.asarray(frequencies, dtype=float)
+    inside = (frequencies >= low) & (frequencies <= high)
     if inside.sum() < 2:
         raise MeasureError(f"{inside.sum()} control points within {low} to {high} GHz, at least 2 needed")
+    touching = inside[:-1] | inside[1:]
     chosen = gains[inside]
-    if np.any(chosen <= 0):
+    if np.any(chosen <= 0) or np.any(np.diff(frequencies)[touching] <= 0):
         raise MeasureError("the frequency does not rise with the control within the band")
     return chosen.max() / chosen.min()
 
 
 def band_margins(f_min, f_max, low=BAND_LOW_GHZ, high=BAND_HIGH_GHZ):
     """Per cent by which the band reaches past the required range, below and above."""
+    if not (np.isfinite(f_min) and np.isfinite(f_max)):
+        raise MeasureError("a band end is not finite")
+    if f_min > f_max:
+        raise MeasureError(f"band's lower end {f_min:g} GHz lies above its upper end {f_max:g} GHz")
     return 100 * (low - f_min) / low, 100 * (f_max - high) / high
 
 
@@ -438,6 +452,8 @@ def nearest_band(frequencies, target):
     """Index of the band whose frequency lies nearest the target; the lower band on a tie."""
     if not len(frequencies):
         raise MeasureError("no band frequencies")
+    if not np.all(np.isfinite(frequencies)):
+        raise MeasureError("a band frequency is not finite")
     errors = [abs(f - target) for f in frequencies]
     return int(np.argmin(errors))
 
@@ -464,14 +480,59 @@ def tune_figures(table, windows):
                       ("margin_high_pct", above), ("gain_ratio", gain_ratio(levels, frequencies))]
 
 
-def pushing(frequencies, supplies):
-    """Largest frequency change per volt of supply from the first point to each other point, in GHz/V."""
-    if len(frequencies) < 2 or len(frequencies) != len(supplies):
-        raise MeasureError(f"{len(frequencies)} frequencies against {len(supplies)} supplies")
-    slopes = [(f - frequencies[0]) / (v - supplies[0]) for f, v in zip(frequencies[1:], supplies[1:])]
-    if any(not np.isfinite(slope) for slope in slopes):
+def supply_slopes(frequencies, supplies):
+    """Signed frequency change per volt of supply from the first point to each other point."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    supplies = np.asarray(supplies, dtype=float)
+    if frequencies.size < 2 or frequencies.size != supplies.size:
+        raise MeasureError(f"{frequencies.size} frequencies against {supplies.size} supplies")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(supplies))):
+        raise MeasureError("a frequency or supply is not finite")
+    steps = supplies[1:] - supplies[0]
+    if np.any(steps == 0):
         raise MeasureError("a supply step of zero")
-    return max(slopes, key=abs)
+    return (frequencies[1:] - frequencies[0]) / steps
+
+
+def pushing(frequencies, supplies):
+    """Magnitude of the largest frequency change per volt of supply from the first point to each other point.
+
+    The magnitude is returned because the pushing row has a lone max, which a negative slope would meet.
+    """
+    return float(np.max(np.abs(supply_slopes(frequencies, supplies))))
+
+
+def pushing_figures(table, windows):
+    """Frequency at the nominal, high and low supply, the slopes either way and the pushing.
+
+    The first window is at the nominal supply. The other two are told apart by their supply.
+    """
+    if len(windows) != 3:
+        raise MeasureError(f"{len(windows)} windows, expected 3 (nominal, then the two steps)")
+    time = table["time"]
+    frequencies, supplies = [], []
+    for t0, t1 in windows:
+        frequencies.append(frequency(time, table["oip"] - table["oin"], t0, t1) * 1e-9)
+        supplies.append(float(table["vdd"][window_mask(time, t0, t1)].mean()))
+    progress("supply " + ", ".join(f"{v:.4f} V" for v in supplies))
+
+    # Tell the high step from the low one
+    nominal = supplies[0]
+    if min(abs(v - nominal) for v in supplies[1:]) < MIN_SUPPLY_STEP * abs(nominal):
+        raise MeasureError(f"the supply steps by less than {100 * MIN_SUPPLY_STEP:g} % of "
+                           f"{nominal:.4f} V between the windows")
+    if (supplies[1] > nominal) == (supplies[2] > nominal):
+        raise MeasureError("the supply steps the same way in both windows")
+    high, low = (1, 2) if supplies[1] > nominal else (2, 1)
+    slopes = supply_slopes(frequencies, supplies)
+    return [
+        ("f_nominal_ghz", frequencies[0]),
+        ("f_high_ghz", frequencies[high]),
+        ("f_low_ghz", frequencies[low]),
+        ("push_up_ghz_per_v", slopes[high - 1]),
+        ("push_down_ghz_per_v", slopes[low - 1]),
+        ("pushing_ghz_per_v", pushing(frequencies, supplies)),
+    ]
 
 
 def format_figure(name, value):
@@ -490,14 +551,15 @@ def main(argv=None):
     system.add_argument("--enable-ns", type=float, required=True)
     system.add_argument("--window-ns", type=float, nargs=2, required=True, metavar=("T0", "T1"))
     for name, text in (("iq", "I/Q lag and error"), ("tune", "frequency and amplitude"),
-                       ("core", "tank lag, frequency and amplitude")):
+                       ("core", "tank lag, frequency and amplitude"),
+                       ("pushing", "frequency against supply")):
         command = commands.add_parser(name, help=text)
         command.add_argument("datafile")
         command.add_argument("--window-ns", type=float, nargs=2, required=True, action="append",
                              metavar=("T0", "T1"))
     args = parser.parse_args(argv)
     windows = [(1e-9 * t0, 1e-9 * t1) for t0, t1 in (
-        args.window_ns if args.command == "tune" else [args.window_ns] if args.command == "system"
+        args.window_ns if args.command in ("tune", "pushing") else [args.window_ns] if args.command == "system"
         else [args.window_ns[-1]])]
     t0, t1 = windows[-1]
 
@@ -509,6 +571,8 @@ def main(argv=None):
             needed = ["time", "oip", "oin", "oqp", "oqn"]
         elif args.command == "core":
             needed = ["time", "ip", "in", "qp", "qn"]
+        elif args.command == "pushing":
+            needed = ["time", "oip", "oin", "vdd"]
         else:
             needed = ["time", "ip", "in", "qp", "qn", "oip", "oin", "vt"]
         table = load_table(args.datafile, needed)
@@ -524,6 +588,8 @@ def main(argv=None):
             figures = iq_figures(table, t0, t1)
         elif args.command == "core":
             figures = core_figures(table, t0, t1)
+        elif args.command == "pushing":
+            figures = pushing_figures(table, windows)
         else:
             figures = tune_figures(table, windows)
     except MeasureError as error:

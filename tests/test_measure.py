@@ -35,6 +35,12 @@ def stepped_amplitude(time, steps):
     return amplitude
 
 
+def stepped_phase(time, steps):
+    """Phase in cycles of a frequency that steps at (start time, Hz) pairs, continuous across each step."""
+    f = stepped_amplitude(time, steps)
+    return np.concatenate([[0.0], np.cumsum(f[:-1] * np.diff(time))])
+
+
 def pulse(time, rise_phase, fall_phase, f=F0, edge=0.01):
     """Periodic pulse from -1 to 1 with tanh edges at the given phases, in cycles."""
     x = np.mod(f * time - rise_phase, 1.0)
@@ -78,6 +84,17 @@ def system_columns(end=40e-9, enable=5e-9, steps=((8e-9, 0.7), (20e-9, 0.41)),
     for name, sign in (("bqp", 1), ("bqn", -1)):
         columns[name] = 1.15 + sign * 0.45 * 0.5 * q_tank
     return columns
+
+
+def pushing_columns(levels, end=36e-9):
+    """Buffer outputs and vdd over (start time, GHz, V) levels of frequency and supply."""
+    time = sample_times(end, step=3e-12)
+    output = 0.15 * np.sin(2 * np.pi * stepped_phase(time, [(start, 1e9 * f) for start, f, _ in levels]))
+    ripple = 2e-3 * np.sin(2 * np.pi * 2 * F0 * time)
+    return {
+        "time": time, "oip": 0.9 + output, "oin": 0.9 - output,
+        "vdd": stepped_amplitude(time, [(start, v) for start, _, v in levels]) + ripple,
+    }
 
 
 def bit_waveform(time, steps, high=1.2, edge=0.1e-9):
@@ -384,6 +401,133 @@ def test_code_from_bits(code):
     assert measure.code_from_bits(table) == code
 
 
+# Tuning gain, band and pushing
+
+CONTROL = [0.0, 0.1, 0.2, 0.3, 0.4]
+# Gains rise toward the top of the band, and the mirror image has them rise toward the bottom.
+# The points outside 9.7 to 10.3 GHz carry the largest gains, which the ratio must leave out.
+RISING_GAIN = [9.5, 9.75, 9.9, 10.05, 10.25, 10.6]
+FALLING_GAIN = [20.0 - f for f in reversed(RISING_GAIN)]
+
+
+def test_local_gains_of_known_curve():
+    # Central differences are exact on a parabola; each end takes its one segment
+    frequencies = [9.5 + 2 * v + v * v for v in CONTROL]
+    gains = measure.local_gains(CONTROL, frequencies)
+    print(f"gains {np.round(gains, 4)} GHz/V")
+    assert gains == pytest.approx([2.1, 2.2, 2.4, 2.6, 2.7], abs=1e-9)
+
+
+def test_local_gains_keep_the_sign():
+    frequencies = [10.5 - 1.5 * v for v in CONTROL]
+    assert measure.local_gains(CONTROL, frequencies) == pytest.approx([-1.5] * 5, abs=1e-9)
+
+
+@pytest.mark.parametrize("levels, frequencies, message", [
+    (CONTROL[::-1], [9.8, 9.9, 10.0, 10.1, 10.2], "do not rise"),
+    ([0.0, 0.1, 0.1, 0.3], [9.8, 9.9, 10.0, 10.1], "do not rise"),
+    (CONTROL[:4], [9.8, 9.9, 10.0, 10.1, 10.2], "4 control levels against 5"),
+    ([0.0], [10.0], "1 control levels"),
+    ([0.0, 0.1, np.nan], [9.9, 10.0, 10.1], "not finite"),
+    (CONTROL[:3], [9.9, np.inf, 10.1], "not finite"),
+])
+def test_local_gains_fail_on_bad_input(levels, frequencies, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.local_gains(levels, frequencies)
+
+
+@pytest.mark.parametrize("frequencies", [RISING_GAIN, FALLING_GAIN])
+def test_gain_ratio_inside_the_band_in_both_orders(frequencies):
+    levels = [0.1 * step for step in range(6)]
+    ratio = measure.gain_ratio(levels, frequencies)
+    print(f"gains {np.round(measure.local_gains(levels, frequencies), 3)} GHz/V, ratio {ratio:.4f}")
+    assert ratio == pytest.approx(2.75 / 1.5, rel=1e-9)
+
+
+def test_gain_ratio_follows_the_band_limits():
+    levels = [0.1 * step for step in range(6)]
+    ratio = measure.gain_ratio(levels, RISING_GAIN, low=9.4, high=10.7)
+    assert ratio == pytest.approx(3.5 / 1.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("frequencies, message", [
+    ([9.5, 9.6, 9.8, 10.4, 10.6], "1 control points within"),
+    ([9.2, 9.4, 9.5, 9.6, 9.65], "0 control points within"),
+    ([9.8, 10.0, 10.1, 10.05, 10.2], "does not rise"),
+    ([10.2, 10.1, 10.0, 9.9, 9.8], "does not rise"),
+    ([9.8, 9.9, np.nan, 10.1, 10.2], "not finite"),
+])
+def test_gain_ratio_fails_without_a_rising_band(frequencies, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.gain_ratio(CONTROL, frequencies)
+
+
+@pytest.mark.parametrize("f_min, f_max, below, above", [
+    (9.5, 10.5, 100 * 0.2 / 9.7, 100 * 0.2 / 10.3),
+    (9.8, 10.2, -100 * 0.1 / 9.7, -100 * 0.1 / 10.3),
+    (9.6, 10.25, 100 * 0.1 / 9.7, -100 * 0.05 / 10.3),
+])
+def test_band_margins(f_min, f_max, below, above):
+    assert measure.band_margins(f_min, f_max) == pytest.approx((below, above), rel=1e-9)
+
+
+@pytest.mark.parametrize("f_min, f_max, message", [
+    (10.5, 9.5, "lies above"),
+    (np.nan, 10.5, "not finite"),
+    (9.5, np.inf, "not finite"),
+])
+def test_band_margins_fail_on_bad_ends(f_min, f_max, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.band_margins(f_min, f_max)
+
+
+@pytest.mark.parametrize("frequencies, expected", [
+    ([10.6, 10.03, 9.96, 9.4], 1),
+    ([9.4, 9.96, 10.03, 10.6], 2),
+    ([10.6, 10.4, 10.3, 10.1], 3),
+    ([9.9, 9.5, 9.3, 9.1], 0),
+    ([10.25, 9.75], 0),
+    ([9.75, 10.25], 0),
+])
+def test_nearest_band_in_both_orders(frequencies, expected):
+    assert measure.nearest_band(frequencies, 10.0) == expected
+
+
+@pytest.mark.parametrize("frequencies, message", [
+    ([], "no band"),
+    ([10.3, np.nan, 9.7], "not finite"),
+])
+def test_nearest_band_fails_on_bad_input(frequencies, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.nearest_band(frequencies, 10.0)
+
+
+@pytest.mark.parametrize("high, low, up, down", [
+    (10.012, 9.982, 0.2, 0.3),
+    (10.018, 9.988, 0.3, 0.2),
+    (9.982, 10.012, -0.3, -0.2),
+    (9.988, 10.018, -0.2, -0.3),
+])
+def test_pushing_in_both_orders(high, low, up, down):
+    # Nominal 1.2 V, stepped by 5 % both ways
+    slopes = measure.supply_slopes([10.0, high, low], [1.2, 1.26, 1.14])
+    assert slopes == pytest.approx([up, down], abs=1e-9)
+    assert measure.pushing([10.0, high, low], [1.2, 1.26, 1.14]) == pytest.approx(0.3, abs=1e-9)
+    assert measure.pushing([10.0, low, high], [1.2, 1.14, 1.26]) == pytest.approx(0.3, abs=1e-9)
+
+
+@pytest.mark.parametrize("frequencies, supplies, message", [
+    ([10.0, 10.01, 9.99], [1.2, 1.2, 1.14], "step of zero"),
+    ([10.0, 10.01], [1.2, 1.26, 1.14], "2 frequencies against 3"),
+    ([10.0], [1.2], "1 frequencies"),
+    ([10.0, np.nan, 9.99], [1.2, 1.26, 1.14], "not finite"),
+    ([10.0, 10.01, 9.99], [1.2, 1.26, np.nan], "not finite"),
+])
+def test_pushing_fails_on_bad_input(frequencies, supplies, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.pushing(frequencies, supplies)
+
+
 # Loader
 
 def test_load_reads_named_columns(tmp_path):
@@ -478,6 +622,16 @@ def test_system_command_fails_when_never_settled(tmp_path, capsys):
     assert "never settles" in err
 
 
+def tune_columns():
+    """System columns with vtune and the output frequency stepping at 32 and 36 ns."""
+    columns = system_columns(lag_deg=87.0)
+    time = columns["time"]
+    output = 0.15 * np.sin(2 * np.pi * stepped_phase(time, [(0.0, F0), (32e-9, 10.1e9), (36e-9, 10.25e9)]))
+    columns["oip"], columns["oin"] = 0.9 + output, 0.9 - output
+    columns["vt"] = stepped_amplitude(time, [(0.0, 0.3), (32e-9, 0.4), (36e-9, 0.5)])
+    return columns
+
+
 def test_iq_and_tune_commands(tmp_path, capsys):
     path = write_table(tmp_path / "system.txt", system_columns(lag_deg=87.0))
     status, out, _ = run_main(["iq", path, "--window-ns", 30, 40], capsys)
@@ -487,12 +641,100 @@ def test_iq_and_tune_commands(tmp_path, capsys):
     assert figures[0][1] == pytest.approx(3.0, abs=0.05)
     assert figures[1][1] == pytest.approx(87.0, abs=0.05)
 
-    status, out, _ = run_main(["tune", path, "--window-ns", 30, 35, "--window-ns", 35, 40], capsys)
+    path = write_table(tmp_path / "tune.txt", tune_columns())
+    status, out, err = run_main(["tune", path, "--window-ns", 28, 32, "--window-ns", 32, 36,
+                                 "--window-ns", 36, 40], capsys)
+    print(out + err)
     assert status == 0
     figures = parse_figures(out)
-    assert [name for name, _ in figures] == ["f_ghz", "amp_v", "amp_v"] * 2 + ["f_min_ghz", "f_max_ghz"]
-    assert figures[0][1] == pytest.approx(10.0, rel=1e-4)
-    assert figures[1][1] == pytest.approx(0.41, rel=3e-3)
+    assert [name for name, _ in figures] == (["vtune_v", "f_ghz", "amp_v", "amp_v"] * 3
+                                             + ["gain_ghz_per_v"] * 3
+                                             + ["f_min_ghz", "f_max_ghz", "margin_low_pct",
+                                                "margin_high_pct", "gain_ratio"])
+    for point, (expected_level, expected_f) in enumerate([(0.3, 10.0), (0.4, 10.1), (0.5, 10.25)]):
+        (_, level), (_, f), (_, i_amp), (_, q_amp) = figures[4 * point:4 * point + 4]
+        assert level == pytest.approx(expected_level, abs=1e-9)
+        assert f == pytest.approx(expected_f, rel=1e-5)
+        assert i_amp == pytest.approx(0.41, rel=3e-3)
+        assert q_amp == pytest.approx(0.41, rel=3e-3)
+    values = figures[12:]
+    assert [value for _, value in values[:3]] == pytest.approx([1.0, 1.25, 1.5], abs=5e-3)
+    assert dict(values[3:]) == pytest.approx({
+        "f_min_ghz": 10.0, "f_max_ghz": 10.25, "margin_low_pct": -100 * 0.3 / 9.7,
+        "margin_high_pct": -100 * 0.05 / 10.3, "gain_ratio": 1.5}, abs=5e-3)
+
+
+def test_tune_command_needs_the_control(tmp_path, capsys):
+    columns = tune_columns()
+    del columns["vt"]
+    path = write_table(tmp_path / "tune.txt", columns)
+    status, out, err = run_main(["tune", path, "--window-ns", 28, 32, "--window-ns", 32, 36], capsys)
+    assert status == 1
+    assert out == ""
+    assert "missing columns vt" in err
+
+
+@pytest.mark.parametrize("levels", [
+    [(0.0, 10.0, 1.2), (12e-9, 10.018, 1.26), (24e-9, 9.988, 1.14)],
+    [(0.0, 10.0, 1.2), (12e-9, 9.988, 1.14), (24e-9, 10.018, 1.26)],
+])
+def test_pushing_command_in_both_orders(tmp_path, capsys, levels):
+    path = write_table(tmp_path / "pushing.txt", pushing_columns(levels))
+    status, out, err = run_main(["pushing", path, "--window-ns", 8, 12, "--window-ns", 20, 24,
+                                 "--window-ns", 32, 36], capsys)
+    print(out + err)
+    assert status == 0
+    figures = parse_figures(out)
+    assert [name for name, _ in figures] == [
+        "f_nominal_ghz", "f_high_ghz", "f_low_ghz", "push_up_ghz_per_v", "push_down_ghz_per_v",
+        "pushing_ghz_per_v"]
+    values = dict(figures)
+    assert values["f_nominal_ghz"] == pytest.approx(10.0, rel=1e-5)
+    assert values["f_high_ghz"] == pytest.approx(10.018, rel=1e-5)
+    assert values["f_low_ghz"] == pytest.approx(9.988, rel=1e-5)
+    assert values["push_up_ghz_per_v"] == pytest.approx(0.3, abs=5e-3)
+    assert values["push_down_ghz_per_v"] == pytest.approx(0.2, abs=5e-3)
+    assert values["pushing_ghz_per_v"] == pytest.approx(0.3, abs=5e-3)
+
+
+@pytest.mark.parametrize("high, low, up, down", [(9.982, 10.012, -0.3, -0.2), (9.988, 10.018, -0.2, -0.3)])
+def test_pushing_command_prints_a_falling_slope_as_its_magnitude(tmp_path, capsys, high, low, up, down):
+    levels = [(0.0, 10.0, 1.2), (12e-9, high, 1.26), (24e-9, low, 1.14)]
+    path = write_table(tmp_path / "pushing.txt", pushing_columns(levels))
+    status, out, _ = run_main(["pushing", path, "--window-ns", 8, 12, "--window-ns", 20, 24,
+                               "--window-ns", 32, 36], capsys)
+    assert status == 0
+    values = dict(parse_figures(out))
+    assert values["push_up_ghz_per_v"] == pytest.approx(up, abs=5e-3)
+    assert values["push_down_ghz_per_v"] == pytest.approx(down, abs=5e-3)
+    assert values["pushing_ghz_per_v"] == pytest.approx(0.3, abs=5e-3)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing column", "missing columns vdd"),
+    ("no step", "less than 1 %"),
+    ("same way", "same way"),
+    ("two windows", "expected 3"),
+    ("short window", "at least 20"),
+])
+def test_pushing_command_fails_on_bad_input(tmp_path, capsys, case, message):
+    supplies = {"no step": (1.2, 1.2), "same way": (1.26, 1.29)}.get(case, (1.26, 1.14))
+    columns = pushing_columns([(0.0, 10.0, 1.2), (12e-9, 10.012, supplies[0]),
+                               (24e-9, 9.982, supplies[1])])
+    if case == "missing column":
+        del columns["vdd"]
+    path = write_table(tmp_path / "pushing.txt", columns)
+    windows = [[8, 12], [20, 24], [32, 36]]
+    if case == "two windows":
+        del windows[2]
+    if case == "short window":
+        windows[1] = [22.5, 24]
+    status, out, err = run_main(["pushing", path] + [arg for window in windows
+                                                     for arg in ["--window-ns", *window]], capsys)
+    print(err.strip())
+    assert status == 1
+    assert out == ""
+    assert message in err
 
 
 @pytest.mark.parametrize("lag", [90.0, -90.0, 84.0])

@@ -1,0 +1,41 @@
+* supply pushing at a held code and band
+.include ../circuits/qvco.sp
+.include next_stage.sp
+.param t_enable=5.7n t_supply=0 t_noise=0 band=8
+.include sources.inc
+
+* Step vdd up by 5 % at 40 ns and down to 5 % below nominal at 72 ns. Each level then holds for
+* 31 ns, five times the 6 ns gate RC of the varactor slices. These lines must follow sources.inc,
+* whose defaults they replace.
+.param t_supply_high=40n t_supply_low=72n
+
+* varactor control at the trim's 0.4 V through 1 kohm
+vtunesource vtune_source 0 0.4
+rtune vtune_source vtune 1k
+
+* Code 16, the typical held code, straight onto the DAC bits from enable on. The bits hold the
+* nominal vdd while the supply steps, which leaves every DAC switch fully on.
+vbiton bit_on 0 pwl(0 0 {t_enable} 0 {t_enable+50p} {vdd})
+vbit0 b0 0 0
+vbit1 b1 0 0
+vbit2 b2 0 0
+vbit3 b3 0 0
+vbit4 b4 bit_on 0
+
+xdut vdd 0 vref vtune band0 band1 band2 band3 b0 b1 b2 b3 b4 vpk vrep
++ i_outp i_outn q_outp q_outn i_p i_n q_p q_n qvco_analog
+
+* 100 Mohm from every node to ground helps the saturated full-scale start-up past timestep
+* failures; it is 10 nA at 1 V, nothing beside the tank
+.option method=trap reltol=1e-3 rshunt=1e8
+.save v(i_outp) v(i_outn) v(vdd)
+.tran 2p 104n 0 2p
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let oip = v(i_outp)
+let oin = v(i_outn)
+wrdata pushing.dat oip oin v(vdd)
+.endc
