@@ -4,17 +4,11 @@
 .param t_enable=5.7n t_supply=0 t_noise=0 band=8
 .include sources.inc
 
-* Step vdd up by 5 % at 40 ns and down to 5 % below nominal at 72 ns. Each level then holds for
-* 31 ns, five times the 6 ns gate RC of the varactor slices. These lines must follow sources.inc,
-* whose defaults they replace.
-.param t_supply_high=40n t_supply_low=72n
-
 * varactor control at the trim's 0.4 V through 1 kohm
 vtunesource vtune_source 0 0.4
 rtune vtune_source vtune 1k
 
-* Code 16, the typical held code, straight onto the DAC bits from enable on. The bits hold the
-* nominal vdd while the supply steps, which leaves every DAC switch fully on.
+* Code 16, the typical held code, straight onto the DAC bits from enable on
 vbiton bit_on 0 pwl(0 0 {t_enable} 0 {t_enable+50p} {vdd})
 vbit0 b0 0 0
 vbit1 b1 0 0
@@ -29,13 +23,28 @@ xdut vdd 0 vref vtune band0 band1 band2 band3 b0 b1 b2 b3 b4 vpk vrep
 * failures; it is 10 nA at 1 V, nothing beside the tank
 .option method=trap reltol=1e-3 rshunt=1e8
 .save v(i_outp) v(i_outn) v(vdd)
-.tran 2p 104n 0 2p
+.tran 2p 20n 0 2p
 
+* Run at the nominal supply, 5 % above and 5 % below, each from its own operating point, so
+* that the slow nodes (the varactor taps' 2 us filter, the slices' gate RC and nbias) start
+* settled and the figure is the static pushing.
 .control
 set wr_singlescale
 set wr_vecnames
 run
 let oip = v(i_outp)
 let oin = v(i_outn)
-wrdata pushing.dat oip oin v(vdd)
+wrdata pushing_nominal.dat oip oin v(vdd)
+alterparam supply_scale=1.05
+reset
+run
+let oip = v(i_outp)
+let oin = v(i_outn)
+wrdata pushing_high.dat oip oin v(vdd)
+alterparam supply_scale=0.95
+reset
+run
+let oip = v(i_outp)
+let oin = v(i_outn)
+wrdata pushing_low.dat oip oin v(vdd)
 .endc

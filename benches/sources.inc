@@ -1,13 +1,10 @@
 * common testbench sources
 
 * supplies and reference through their source impedance
-* A deck that sets t_supply above zero ramps vdd and vref from zero until then. vdd steps up by
-* 5 % at t_supply_high and down to 5 % below nominal at t_supply_low, each over 1 ns. Both times
-* default far beyond any run. A deck must set them after including this file, because ngspice
-* keeps the last .param of a name.
-.param t_supply_high=1 t_supply_low=2
-vsupply supply 0 pwl(0 {t_supply > 0 ? 0 : vdd} {max(t_supply, 1n)} {vdd}
-+ {t_supply_high} {vdd} {t_supply_high+1n} {1.05*vdd} {t_supply_low} {1.05*vdd} {t_supply_low+1n} {0.95*vdd})
+* A deck that sets t_supply above zero ramps vdd and vref from zero until then. The pushing deck
+* scales vdd with supply_scale; the logic levels and the next stage keep the corner's vdd.
+.param supply_scale=1
+vsupply supply 0 pwl(0 {t_supply > 0 ? 0 : vdd*supply_scale} {max(t_supply, 1n)} {vdd*supply_scale})
 rsupply supply vdd 0.1
 vnext vdd_ns 0 {vdd}
 vrefsource vref_source 0 pwl(0 {t_supply > 0 ? 0 : 1.0} {max(t_supply, 1n)} 1.0)

@@ -13,7 +13,7 @@ CODE_THRESHOLD_V = 0.4
 HYSTERESIS = 0.1
 BAND_LOW_GHZ = 9.7
 BAND_HIGH_GHZ = 10.3
-# A supply step below 1 % of nominal means that the pushing deck's step times did not take.
+# A supply step below 1 % of nominal means that the pushing deck's supply scale did not take.
 MIN_SUPPLY_STEP = 0.01
 
 SYSTEM_COLUMNS = [
@@ -502,16 +502,18 @@ def pushing(frequencies, supplies):
     return float(np.max(np.abs(supply_slopes(frequencies, supplies))))
 
 
-def pushing_figures(table, windows):
+def pushing_figures(tables, window):
     """Frequency at the nominal, high and low supply, the slopes either way and the pushing.
 
-    The first window is at the nominal supply. The other two are told apart by their supply.
+    Each table is one run at one supply, read over the same window. The first run is at the
+    nominal supply; the other two are told apart by their supply.
     """
-    if len(windows) != 3:
-        raise MeasureError(f"{len(windows)} windows, expected 3 (nominal, then the two steps)")
-    time = table["time"]
+    if len(tables) != 3:
+        raise MeasureError(f"{len(tables)} runs, expected 3 (nominal, then the two steps)")
+    t0, t1 = window
     frequencies, supplies = [], []
-    for t0, t1 in windows:
+    for table in tables:
+        time = table["time"]
         frequencies.append(frequency(time, table["oip"] - table["oin"], t0, t1) * 1e-9)
         supplies.append(float(table["vdd"][window_mask(time, t0, t1)].mean()))
     progress("supply " + ", ".join(f"{v:.4f} V" for v in supplies))
@@ -520,9 +522,9 @@ def pushing_figures(table, windows):
     nominal = supplies[0]
     if min(abs(v - nominal) for v in supplies[1:]) < MIN_SUPPLY_STEP * abs(nominal):
         raise MeasureError(f"the supply steps by less than {100 * MIN_SUPPLY_STEP:g} % of "
-                           f"{nominal:.4f} V between the windows")
+                           f"{nominal:.4f} V between the runs")
     if (supplies[1] > nominal) == (supplies[2] > nominal):
-        raise MeasureError("the supply steps the same way in both windows")
+        raise MeasureError("the supply steps the same way in both runs")
     high, low = (1, 2) if supplies[1] > nominal else (2, 1)
     slopes = supply_slopes(frequencies, supplies)
     return [
@@ -551,15 +553,17 @@ def main(argv=None):
     system.add_argument("--enable-ns", type=float, required=True)
     system.add_argument("--window-ns", type=float, nargs=2, required=True, metavar=("T0", "T1"))
     for name, text in (("iq", "I/Q lag and error"), ("tune", "frequency and amplitude"),
-                       ("core", "tank lag, frequency and amplitude"),
-                       ("pushing", "frequency against supply")):
+                       ("core", "tank lag, frequency and amplitude")):
         command = commands.add_parser(name, help=text)
         command.add_argument("datafile")
         command.add_argument("--window-ns", type=float, nargs=2, required=True, action="append",
                              metavar=("T0", "T1"))
+    push = commands.add_parser("pushing", help="frequency against supply, one run at each supply")
+    push.add_argument("datafile", nargs=3, help="the runs at the nominal supply, then at the two steps")
+    push.add_argument("--window-ns", type=float, nargs=2, required=True, metavar=("T0", "T1"))
     args = parser.parse_args(argv)
     windows = [(1e-9 * t0, 1e-9 * t1) for t0, t1 in (
-        args.window_ns if args.command in ("tune", "pushing") else [args.window_ns] if args.command == "system"
+        args.window_ns if args.command == "tune" else [args.window_ns] if args.command in ("system", "pushing")
         else [args.window_ns[-1]])]
     t0, t1 = windows[-1]
 
@@ -575,9 +579,11 @@ def main(argv=None):
             needed = ["time", "oip", "oin", "vdd"]
         else:
             needed = ["time", "ip", "in", "qp", "qn", "oip", "oin", "vt"]
-        table = load_table(args.datafile, needed)
-        progress(f"read {args.datafile}, {table['time'].size} rows to "
-                 f"{table['time'][-1] * 1e9:.3g} ns")
+        paths = args.datafile if args.command == "pushing" else [args.datafile]
+        tables = [load_table(path, needed) for path in paths]
+        for path, table in zip(paths, tables):
+            progress(f"read {path}, {table['time'].size} rows to {table['time'][-1] * 1e9:.3g} ns")
+        table = tables[0]
 
         # Measure over the window
         for start, stop in windows:
@@ -589,7 +595,7 @@ def main(argv=None):
         elif args.command == "core":
             figures = core_figures(table, t0, t1)
         elif args.command == "pushing":
-            figures = pushing_figures(table, windows)
+            figures = pushing_figures(tables, windows[0])
         else:
             figures = tune_figures(table, windows)
     except MeasureError as error:

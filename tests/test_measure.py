@@ -86,15 +86,18 @@ def system_columns(end=40e-9, enable=5e-9, steps=((8e-9, 0.7), (20e-9, 0.41)),
     return columns
 
 
-def pushing_columns(levels, end=36e-9):
-    """Buffer outputs and vdd over (start time, GHz, V) levels of frequency and supply."""
+def pushing_columns(f_ghz, supply, end=12e-9):
+    """Buffer outputs and vdd of one run at a steady frequency and supply."""
     time = sample_times(end, step=3e-12)
-    output = 0.15 * np.sin(2 * np.pi * stepped_phase(time, [(start, 1e9 * f) for start, f, _ in levels]))
+    output = 0.15 * np.sin(2 * np.pi * 1e9 * f_ghz * time)
     ripple = 2e-3 * np.sin(2 * np.pi * 2 * F0 * time)
-    return {
-        "time": time, "oip": 0.9 + output, "oin": 0.9 - output,
-        "vdd": stepped_amplitude(time, [(start, v) for start, _, v in levels]) + ripple,
-    }
+    return {"time": time, "oip": 0.9 + output, "oin": 0.9 - output, "vdd": supply + ripple}
+
+
+def pushing_files(tmp_path, levels):
+    """One table a run, from (GHz, V) pairs in run order."""
+    return [write_table(tmp_path / f"pushing{index}.txt", pushing_columns(f, v))
+            for index, (f, v) in enumerate(levels)]
 
 
 def bit_waveform(time, steps, high=1.2, edge=0.1e-9):
@@ -675,13 +678,12 @@ def test_tune_command_needs_the_control(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("levels", [
-    [(0.0, 10.0, 1.2), (12e-9, 10.018, 1.26), (24e-9, 9.988, 1.14)],
-    [(0.0, 10.0, 1.2), (12e-9, 9.988, 1.14), (24e-9, 10.018, 1.26)],
+    [(10.0, 1.2), (10.018, 1.26), (9.988, 1.14)],
+    [(10.0, 1.2), (9.988, 1.14), (10.018, 1.26)],
 ])
 def test_pushing_command_in_both_orders(tmp_path, capsys, levels):
-    path = write_table(tmp_path / "pushing.txt", pushing_columns(levels))
-    status, out, err = run_main(["pushing", path, "--window-ns", 8, 12, "--window-ns", 20, 24,
-                                 "--window-ns", 32, 36], capsys)
+    paths = pushing_files(tmp_path, levels)
+    status, out, err = run_main(["pushing", *paths, "--window-ns", 8, 12], capsys)
     print(out + err)
     assert status == 0
     figures = parse_figures(out)
@@ -699,10 +701,8 @@ def test_pushing_command_in_both_orders(tmp_path, capsys, levels):
 
 @pytest.mark.parametrize("high, low, up, down", [(9.982, 10.012, -0.3, -0.2), (9.988, 10.018, -0.2, -0.3)])
 def test_pushing_command_prints_a_falling_slope_as_its_magnitude(tmp_path, capsys, high, low, up, down):
-    levels = [(0.0, 10.0, 1.2), (12e-9, high, 1.26), (24e-9, low, 1.14)]
-    path = write_table(tmp_path / "pushing.txt", pushing_columns(levels))
-    status, out, _ = run_main(["pushing", path, "--window-ns", 8, 12, "--window-ns", 20, 24,
-                               "--window-ns", 32, 36], capsys)
+    paths = pushing_files(tmp_path, [(10.0, 1.2), (high, 1.26), (low, 1.14)])
+    status, out, _ = run_main(["pushing", *paths, "--window-ns", 8, 12], capsys)
     assert status == 0
     values = dict(parse_figures(out))
     assert values["push_up_ghz_per_v"] == pytest.approx(up, abs=5e-3)
@@ -714,27 +714,27 @@ def test_pushing_command_prints_a_falling_slope_as_its_magnitude(tmp_path, capsy
     ("missing column", "missing columns vdd"),
     ("no step", "less than 1 %"),
     ("same way", "same way"),
-    ("two windows", "expected 3"),
     ("short window", "at least 20"),
 ])
 def test_pushing_command_fails_on_bad_input(tmp_path, capsys, case, message):
     supplies = {"no step": (1.2, 1.2), "same way": (1.26, 1.29)}.get(case, (1.26, 1.14))
-    columns = pushing_columns([(0.0, 10.0, 1.2), (12e-9, 10.012, supplies[0]),
-                               (24e-9, 9.982, supplies[1])])
+    paths = pushing_files(tmp_path, [(10.0, 1.2), (10.012, supplies[0]), (9.982, supplies[1])])
     if case == "missing column":
+        columns = pushing_columns(10.0, 1.2)
         del columns["vdd"]
-    path = write_table(tmp_path / "pushing.txt", columns)
-    windows = [[8, 12], [20, 24], [32, 36]]
-    if case == "two windows":
-        del windows[2]
-    if case == "short window":
-        windows[1] = [22.5, 24]
-    status, out, err = run_main(["pushing", path] + [arg for window in windows
-                                                     for arg in ["--window-ns", *window]], capsys)
+        write_table(paths[0], columns)
+    window = [10.5, 12] if case == "short window" else [8, 12]
+    status, out, err = run_main(["pushing", *paths, "--window-ns", *window], capsys)
     print(err.strip())
     assert status == 1
     assert out == ""
     assert message in err
+
+
+def test_pushing_command_needs_three_runs(tmp_path, capsys):
+    paths = pushing_files(tmp_path, [(10.0, 1.2), (10.012, 1.26)])
+    with pytest.raises(SystemExit):
+        measure.main(["pushing", *map(str, paths), "--window-ns", "8", "12"])
 
 
 @pytest.mark.parametrize("lag", [90.0, -90.0, 84.0])
