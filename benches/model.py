@@ -1,5 +1,6 @@
 """Oscillator model against the transistors"""
 
+import functools
 import math
 import os
 import re
@@ -9,7 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from qvco import measure, model
-from qvco.decks import ANALOG, SWEEP_POINTS, TRIM_V, deck, progress, simulate, tuning_sweep
+from qvco.decks import (ANALOG, BANDS, SWEEP_POINTS, TARGET_GHZ, TRIM_V, deck, progress, project_file, simulate,
+                        tuning_sweep)
 from qvco.model import ModelError
 
 BENCH = "model"
@@ -19,18 +21,32 @@ POINTS = SWEEP_POINTS
 FINE_POINTS = np.round(np.arange(0.0, 1.2001, 0.02), 3)
 TRIM_AMPLITUDE = 0.4
 
-# Varactor AC runs: finger counts and channel (vtune) levels, gate at vdd
-FINGERS = [16, 32, 64]
-CHANNEL_LEVELS = np.round(np.arange(1.55, -0.3001, -0.05), 3)
+# Slice MOS AC runs: copy counts, and control levels with the gate held at its own bias
+COPIES = [5, 10, 20, 40]
+CONTROL_LEVELS = np.round(np.arange(1.55, -0.3001, -0.05), 3)
 VARACTOR_HZ = 10e9
 
 # Tank and core AC runs
-BAND = (8e9, 12e9, 41)
+SWEEP = (8e9, 12e9, 41)
 HOLD_OHMS = 0.01
 MISMATCH_SIGMA = 0.1
 
+# Phase noise
+OFFSET_HZ = 1e6
 OFFSETS_HZ = np.logspace(4, 7, 31)
+BIAS_STEP_V = 0.01
+
+# Solution of frequency and swing together, by count
+ITERATIONS = 40
+CONVERGED = 1e-10
+ESTIMATE = " (estimate from .noise)"
+
 TANK_NODES = ("i_p", "i_n", "q_p", "q_n")
+MIRROR = {"i_p": "i_p", "i_n": "i_n", "q_p": "i_p", "q_n": "i_n"}
+CORE = "xdut.xcore"
+
+# Resistors whose noise the estimate depends on, each checked against 4kTR
+NOISE_CHECKS = {"rppd": "w=0.5u l=3.6u", "rhigh": "w=0.5u l=36.8u"}
 
 
 def point_name(level):
@@ -54,9 +70,9 @@ def replace_once(text, pattern, replacement, what):
     return changed
 
 
-def analog_deck(folder, name, body, netlist=None, probe_tank=False):
-    """The oscillator deck with ammeters in the tails, and optionally a probe in series with the I tank."""
-    path = deck(folder, name, body)
+def analog_deck(folder, name, body, band, netlist=None, probe_tank=False):
+    """The oscillator deck at a band with ammeters in the tails, and optionally a probe in series with the I tank."""
+    path = deck(folder, name, body, band=band)
     text = path.read_text()
 
     # Measure each tail current
@@ -94,6 +110,11 @@ def control(lines):
     return "\n".join([".control", "set wr_singlescale", "set wr_vecnames", *lines, ".endc"])
 
 
+def band_levels(band, vdd):
+    """Control lines that set the band inputs' sources to a band."""
+    return [f"alter vband{bit} dc = {vdd if band >> bit & 1 else 0}" for bit in range(4)]
+
+
 def read_data(path):
     """An ngspice wrdata table as {name: array}, complex where a name fills two columns."""
     path = Path(path)
@@ -128,127 +149,277 @@ def read_data(path):
 
 def column(table, name, path):
     if name not in table:
-        raise ModelError(f"{path}: column {name} missing (has {', '.join(table)})")
+        raise ModelError(f"{path}: column {name} missing (has {', '.join(list(table)[:8])} ...)")
     return table[name]
+
+
+def read_raw(path):
+    """The vectors of a one-point ASCII raw file, as {name: value}."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: raw file not found")
+    text = path.read_text(errors="replace")
+    match = re.search(r"(?ms)^Variables:\s*\n(.*?)^Values:\s*\n(.*)", text)
+    if not match:
+        raise ModelError(f"{path}: no variables or values")
+    names = [line.split("\t")[2] for line in match.group(1).splitlines() if line.count("\t") >= 3]
+    values = match.group(2).split()
+    if len(values) != len(names) + 1:
+        raise ModelError(f"{path}: {len(names)} variables against {len(values) - 1} values")
+    try:
+        return {name: float(value) for name, value in zip(names, values[1:])}
+    except ValueError:
+        raise ModelError(f"{path}: a value is not a number") from None
 
 
 # Netlist
 
-def core_netlist(folder):
-    """The sign-off netlist without varactors and wiring on the tank nodes, and what was taken out."""
+def outer_net(text, parent, child, net, ports):
+    """The net of a parent subcircuit that a child's port reaches through its one instance there."""
+    instances = [device for device in model.devices(text, parent) if device["model"] == child]
+    if len(instances) != 1:
+        raise ModelError(f"{len(instances)} instances of {child} in {parent}, expected 1")
+    if net not in ports:
+        raise ModelError(f"{net} is not a port of {child}")
+    return instances[0]["name"], instances[0]["nodes"][ports.index(net)]
+
+
+def subcircuit_ports(text, name):
+    return model.subcircuit_lines(text, name)[0].lower().split()[2:]
+
+
+def read_netlist(folder):
+    """The tuning network, wiring and HBT groups of the core, and the core without its slices and wiring."""
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    slices, switches = model.tuning_network(netlist, "quad_core", TANK_NODES)
+    elements = model.devices(netlist, "quad_core")
+
+    # Check that every MOS on the tank's signal runs the kit's RF mode
+    for device in [piece["mos"] for piece in slices] + [switch["mos"] for switch in switches]:
+        if float(device["parameters"].get("rfmode", "0")) != 1:
+            raise ModelError(f"{device['name']} carries the tank's signal without rfmode=1")
+
+    # Add each gate's own wiring to its slice
+    for piece in slices:
+        piece["wiring"] = sum(model.spice_number(element["parameters"]["value"]) for element in elements
+                              if element["model"] == "c" and piece["gate"] in element["nodes"]
+                              and not set(element["nodes"]) & set(TANK_NODES))
+
+    # Take the slices and the tank nodes' wiring out of the core
+    # The slices' bias resistors stay, so that no gate node is left floating.
+    removed = {piece["mos"]["name"] for piece in slices} | {piece["coupling"]["name"] for piece in slices}
     lines = model.subcircuit_lines(netlist, "quad_core")
-    kept, varactors = [], []
+    kept = []
     for line in lines:
-        fields = line.lower().split()
-        if len(fields) > 5 and fields[0].startswith("x") and fields[5] == "sg13_lv_nmos" \
-                and fields[2] in TANK_NODES:
-            varactors.append(dict(field.split("=", 1) for field in fields[6:] if "=" in field))
+        fields = model.strip_comment(line).lower().split()
+        if fields and fields[0] in removed:
             continue
         if len(fields) > 3 and fields[0].startswith("c") and set(fields[1:3]) & set(TANK_NODES):
             continue
         kept.append(line)
-    if len(varactors) != 4:
-        raise ModelError(f"{len(varactors)} varactors on the tank nodes, expected 4")
-    sizes = {(model.spice_number(v["w"]), int(float(v["ng"])), model.spice_number(v["l"])) for v in varactors}
-    if len(sizes) != 1:
-        raise ModelError(f"the tank varactors differ in size: {sorted(sizes)}")
-    wiring = model.wiring_capacitance(netlist, "quad_core", "i_p", "i_n")
-    wiring_q = model.wiring_capacitance(netlist, "quad_core", "q_p", "q_n")
-
-    # Swap the subcircuit for the stripped one
     joined = re.sub(r"\n\+", " ", netlist)
     start = joined.lower().index("\n".join(lines).lower())
     stripped = joined[:start] + "\n".join(kept) + joined[start + len("\n".join(lines)):]
-    path = folder / "core_without_tank.spice"
+    path = folder / "core_without_slices.spice"
     path.write_text(stripped)
+
+    # Group the HBTs by their connections
     hbts = {}
-    for line in kept:
-        fields = line.lower().split()
-        if len(fields) > 5 and fields[0].startswith("x") and fields[5] == "npn13g2":
-            hbts.setdefault(tuple(fields[1:4]), []).append(fields[0])
-    return path, sizes.pop(), wiring, wiring_q, hbts
+    for element in elements:
+        if element["model"] == "npn13g2":
+            hbts.setdefault(tuple(element["nodes"][:3]), []).append(element["name"])
+
+    # Follow the control and tap nets up to the deck
+    analog = project_file("circuits/qvco.sp")
+    core_ports = subcircuit_ports(netlist, "quad_core")
+    analog_ports = subcircuit_ports(analog, "qvco_analog")
+    top = ANALOG.replace("\n+", " ").split()
+    instance, inner = outer_net(analog, "qvco_analog", "quad_core", slices[0]["control"], core_ports)
+    if f"{top[0]}.{instance}" != CORE:
+        raise ModelError(f"the core sits at {top[0]}.{instance}, not {CORE}")
+    if inner not in analog_ports:
+        raise ModelError(f"the control net {inner} is not a port of qvco_analog")
+    control_net = top[1:-1][analog_ports.index(inner)]
+    taps = {outer_net(analog, "qvco_analog", "quad_core", piece["tap"], core_ports)[1] for piece in slices}
+    feeders = {device["name"] for device in model.devices(analog, "qvco_analog")
+               if set(device["nodes"]) & taps and device["model"] != "quad_core"}
+
+    return dict(path=path, slices=slices, switches=switches, hbts=hbts, control=control_net,
+                feeders=[f"{top[0]}.{name}." for name in sorted(feeders)],
+                wiring=model.wiring_capacitance(netlist, "quad_core", "i_p", "i_n"),
+                wiring_q=model.wiring_capacitance(netlist, "quad_core", "q_p", "q_n"))
+
+
+def slice_groups(slices):
+    """Slices that share a tap and a per-copy MOS, each fitted as one law, labelled by the tap."""
+    groups = {}
+    for piece in slices:
+        parameters = tuple(sorted((key, value) for key, value in piece["mos"]["parameters"].items() if key != "m"))
+        groups.setdefault((piece["tap"], piece["mos"]["model"], parameters), []).append(piece)
+    labels = {}
+    for key in sorted(groups):
+        same_tap = [other for other in sorted(groups) if other[0] == key[0]]
+        label = key[0] if len(same_tap) == 1 else f"{key[0]}_{same_tap.index(key) + 1}"
+        labels[label] = groups[key]
+        for piece in groups[key]:
+            piece["group"] = label
+    return labels
+
+
+def copies(piece):
+    return int(round(float(piece["mos"]["parameters"].get("m", "1"))))
+
+
+def fingers(piece):
+    return copies(piece) * int(round(float(piece["mos"]["parameters"].get("ng", "1"))))
 
 
 # Runs
 
-def rppd_check(folder, temperature):
-    """Noise of one rppd against 4kTR."""
+def resistor_noise_ratio(folder, temperature, kind, size):
+    """Noise of one kit resistor against 4kTR."""
     body = "\n".join([
-        "xresistor node 0 0 rppd w=0.5u l=3.6u",
+        f"xresistor node 0 0 {kind} {size}",
         "idrive 0 node dc 0 ac 1",
-        control(["ac lin 1 1meg 1meg", "let resistance = real(v(node))", "wrdata rppd_ac.dat resistance",
+        control(["ac lin 1 1meg 1meg", "let resistance = real(v(node))", f"wrdata {kind}_ac.dat resistance",
                  "noise v(node) idrive lin 1 1meg 1meg", "setplot noise1",
-                 "wrdata rppd_noise.dat onoise_spectrum"]),
+                 f"wrdata {kind}_noise.dat onoise_spectrum"]),
     ])
-    simulate(BENCH, folder, plain_deck(folder, "rppd", body))
-    resistance = float(column(read_data(folder / "rppd_ac.dat"), "resistance", "rppd_ac.dat")[0])
-    density = float(column(read_data(folder / "rppd_noise.dat"), "onoise_spectrum", "rppd_noise.dat")[0])
+    simulate(BENCH, folder, plain_deck(folder, kind, body))
+    resistance = float(column(read_data(folder / f"{kind}_ac.dat"), "resistance", f"{kind}_ac.dat")[0])
+    density = float(column(read_data(folder / f"{kind}_noise.dat"), "onoise_spectrum", f"{kind}_noise.dat")[0])
     return density ** 2 / (4 * model.BOLTZMANN * model.kelvin(temperature) * resistance)
 
 
-def varactor_curves(folder, size, vdd, counts):
-    """Capacitance and loss against gate less channel voltage at each finger count, from AC runs."""
-    width, fingers, length = size
-    finger_width = width / fingers
-    lines, names = [], []
-    for count in counts:
-        for index, level in enumerate(CHANNEL_LEVELS):
-            name = f"{count}_{index}"
-            lines += [f"vgate{name} gate{name} 0 dc {vdd} ac 1",
-                      f"vchannel{name} channel{name} 0 dc {level}",
-                      f"xvaractor{name} channel{name} gate{name} channel{name} 0 sg13_lv_nmos "
-                      f"w={finger_width * count:.6g} l={length:.6g} ng={count}"]
+def gate_biases(folder, slices):
+    """DC level of every slice gate at each control point, from operating points of the oscillator."""
+    gates = sorted({piece["gate"] for piece in slices})
+    lines = []
+    for index, level in enumerate(POINTS):
+        lines += [f"alter vtunesource dc = {level}", "op",
+                  f"wrdata gates{index}.dat " + " ".join(f"v({CORE}.{gate})" for gate in gates)]
+    simulate(BENCH, folder, analog_deck(folder, "gates", static_code(0) + "\n" + control(lines), band=0))
+    biases = {gate: [] for gate in gates}
+    for index in range(len(POINTS)):
+        name = f"gates{index}.dat"
+        table = read_data(folder / name)
+        for gate in gates:
+            biases[gate].append(float(np.real(column(table, f"v({CORE}.{gate})", name)[0])))
+    return {gate: np.array(levels) for gate, levels in biases.items()}
+
+
+def slice_curves(folder, groups, biases):
+    """Capacitance and loss of each group's bare MOS against gate-to-channel voltage, by finger count.
+
+    Each MOS has its gate at the group's bias at the trim with an AC drive, and drain, source and bulk
+    held, so that the channel level sets the bias as vtune does in the circuit.
+    """
+    lines, names, plan = [], [], {}
+    trim = POINTS.index(TRIM_V)
+    for number, (label, pieces) in enumerate(groups.items()):
+        gate = float(np.mean([biases[piece["gate"]][trim] for piece in pieces]))
+        counts = sorted(set(COPIES) | {copies(piece) for piece in pieces})
+        template = pieces[0]["mos"]
+        parameters = " ".join(f"{key}={value}" for key, value in template["parameters"].items() if key != "m")
+        plan[label] = (gate, counts, number)
+        lines.append(f"vchannel{number} channel{number} 0 dc 0")
+        for count in counts:
+            name = f"{number}_{count}"
+            lines += [f"vgate{name} gate{name} 0 dc {gate:.6f} ac 1",
+                      f"xslice{name} channel{number} gate{name} channel{number} 0 {template['model']} "
+                      f"{parameters} m={count}"]
             names.append(f"i(vgate{name})")
-    lines.append(control([f"ac lin 1 {VARACTOR_HZ:g} {VARACTOR_HZ:g}",
-                          "wrdata varactor.dat " + " ".join(names)]))
-    simulate(BENCH, folder, plain_deck(folder, "varactor", "\n".join(lines)))
+
+    # Step the channels together, one AC point at each level
+    steps = []
+    for index, level in enumerate(CONTROL_LEVELS):
+        steps += [f"alter vchannel{number} dc = {level}" for _, _, number in plan.values()]
+        steps += [f"ac lin 1 {VARACTOR_HZ:g} {VARACTOR_HZ:g}", f"wrdata slices{index}.dat " + " ".join(names)]
+    lines.append(control(steps))
+    simulate(BENCH, folder, plain_deck(folder, "slices", "\n".join(lines)))
+    tables = [read_data(folder / f"slices{index}.dat") for index in range(len(CONTROL_LEVELS))]
 
     # Turn each gate current into C and G
-    table = read_data(folder / "varactor.dat")
     omega = 2 * np.pi * VARACTOR_HZ
-    voltage = vdd - CHANNEL_LEVELS
-    curves, losses = {}, {}
-    for count in counts:
-        admittance = -np.array([column(table, f"i(vgate{count}_{index})", "varactor.dat")[0]
-                                for index in range(len(CHANNEL_LEVELS))])
-        curves[count] = (voltage, admittance.imag / omega)
-        losses[count] = (voltage, admittance.real)
-    return curves, losses
+    curves = {}
+    for label, (gate, counts, number) in plan.items():
+        voltage = gate - CONTROL_LEVELS
+        per_copy = fingers(groups[label][0]) // copies(groups[label][0])
+        capacitance, loss = {}, {}
+        for count in counts:
+            admittance = -np.array([column(table, f"i(vgate{number}_{count})", f"slices{index}.dat")[0]
+                                    for index, table in enumerate(tables)])
+            capacitance[count * per_copy] = (voltage, admittance.imag / omega)
+            loss[count * per_copy] = (voltage, admittance.real)
+        curves[label] = (capacitance, loss)
+    return curves
 
 
-def tank_runs(folder, netlist, hbts):
-    """Series loop of the I tank with the tails off, then again with each HBT group one sigma larger.
+def passive_runs(folder, slices):
+    """Impedance of each coupling capacitor and admittance of each gate resistor over the tank sweep."""
+    start, stop, count = SWEEP
+    kinds = {}
+    for piece in slices:
+        for role in ("coupling", "resistor"):
+            device = piece[role]
+            parameters = " ".join(f"{key}={value}" for key, value in sorted(device["parameters"].items()))
+            key = (role, device["model"], parameters)
+            kinds.setdefault(key, f"{role}{len(kinds)}")
+            piece[f"{role}_kind"] = kinds[key]
+    lines, names = [], []
+    for (role, kind, parameters), name in kinds.items():
+        ends = f"end{name} 0" + (" 0" if role == "resistor" else "")
+        lines += [f"vdrive{name} end{name} 0 dc 0 ac 1", f"x{name} {ends} {kind} {parameters}"]
+        names.append(f"i(vdrive{name})")
+    lines.append(control([f"ac lin {count} {start:g} {stop:g}", "wrdata passives.dat " + " ".join(names)]))
+    simulate(BENCH, folder, plain_deck(folder, "passives", "\n".join(lines)))
+    table = read_data(folder / "passives.dat")
+    omega = 2 * np.pi * column(table, "frequency", "passives.dat").real
+    return omega, {name: -column(table, f"i(vdrive{name})", "passives.dat") for name in kinds.values()}
 
-    The tails are off because the pairs' small-signal negative conductance would otherwise
-    fold into the loop's reactance. A lone inductor in the same deck gives its own loss.
+
+def tank_runs(folder, netlist, vdd):
+    """Series loop of the I tank at every band with the tails off, and a lone inductor for its own loss.
+
+    The tails are off because the pairs' small-signal negative conductance would otherwise fold into
+    the loop's reactance. The band inputs are set by altering their sources between sweeps.
     """
-    start, stop, count = BAND
+    start, stop, count = SWEEP
+    lines = []
+    for band in range(BANDS):
+        lines += band_levels(band, vdd) + [f"ac lin {count} {start:g} {stop:g}", "let loop = v.xdut.vloopa#branch",
+                                           f"wrdata tank{band}.dat loop i(vlonely)"]
+    body = "\n".join([static_code(0), "xlonely lonely_a lonely_b 0 tank_inductor",
+                      "vlonely lonely_a lonely_b dc 0 ac 1", control(lines)])
+    simulate(BENCH, folder, analog_deck(folder, "tank", body, band=0, netlist=netlist, probe_tank=True))
+
+    loops = []
+    for band in range(BANDS):
+        table = read_data(folder / f"tank{band}.dat")
+        loops.append(-1.0 / column(table, "loop", f"tank{band}.dat"))
+    omega = 2 * np.pi * column(table, "frequency", f"tank{band}.dat").real
+    inductor = -1.0 / column(table, "i(vlonely)", f"tank{band}.dat")
+    return omega, loops, inductor
+
+
+def mismatch_runs(folder, netlist, hbts, band):
+    """Series loop of the I tank at a band with each HBT group one sigma larger in turn."""
+    start, stop, count = SWEEP
     sweep = f"ac lin {count} {start:g} {stop:g}"
-    lines = [sweep, "let loop = v.xdut.vloopa#branch", "wrdata tank.dat loop i(vlonely)"]
+    lines = []
     groups = sorted(hbts)
     for number, group in enumerate(groups):
-        paths = [f"@q.xdut.xcore.{name}.qnpn13g2[area]" for name in hbts[group]]
+        paths = [f"@q.{CORE}.{name}.qnpn13g2[area]" for name in hbts[group]]
         lines += [f"alter {path} = {1 + MISMATCH_SIGMA}" for path in paths]
-        lines += [sweep, "let loop = v.xdut.vloopa#branch", f"wrdata tank_group{number}.dat loop"]
+        lines += [sweep, "let loop = v.xdut.vloopa#branch", f"wrdata mismatch{number}.dat loop"]
         lines += [f"alter {path} = 1" for path in paths]
-    body = "\n".join([
-        static_code(0),
-        "xlonely lonely_a lonely_b 0 tank_inductor",
-        "vlonely lonely_a lonely_b dc 0 ac 1",
-        control(lines),
-    ])
-    simulate(BENCH, folder, analog_deck(folder, "tank", body, netlist=netlist, probe_tank=True))
-
-    table = read_data(folder / "tank.dat")
-    frequency = column(table, "frequency", "tank.dat").real
-    loop = -1.0 / column(table, "loop", "tank.dat")
-    inductor = -1.0 / column(table, "i(vlonely)", "tank.dat")
+    body = "\n".join([static_code(0), control(lines)])
+    simulate(BENCH, folder, analog_deck(folder, "mismatch", body, band=band, netlist=netlist, probe_tank=True))
     shifted = []
     for number, group in enumerate(groups):
-        name = f"tank_group{number}.dat"
+        name = f"mismatch{number}.dat"
         shifted.append((group, len(hbts[group]), -1.0 / column(read_data(folder / name), "loop", name)))
-    return 2 * np.pi * frequency, loop, inductor, shifted
+    return shifted
 
 
 def hold_sources():
@@ -261,7 +432,7 @@ def hold_sources():
     return "\n".join(lines)
 
 
-def core_run(folder, code, points=()):
+def core_run(folder, code, band, points=()):
     """Tail currents, base drives and tank noise current with the tails at a code.
 
     With the tails on, the closed tank loops have negative resistance, so AC and noise runs around
@@ -269,21 +440,21 @@ def core_run(folder, code, points=()):
     through 10 mohm, which opens both loops and turns the noise across the holds into the
     short-circuit noise current that the noise factor needs.
     """
-    start, stop, count = BAND
+    start, stop, count = SWEEP
     meters = ["isw", "icpl", "qsw", "qcpl"]
     lines = ["op"] + [f"let tail_{meter} = v.xdut.vmeter{meter}#branch" for meter in meters]
     lines += ["wrdata core_op.dat " + " ".join(f"tail_{meter}" for meter in meters),
               f"ac lin {count} {start:g} {stop:g}",
               "let tank = v(i_p) - v(i_n)",
-              "let switching = (v(xdut.xcore.bsin) - v(xdut.xcore.bsip)) / tank",
-              "let coupling = (v(xdut.xcore.bcqp) - v(xdut.xcore.bcqn)) / (-tank)",
+              f"let switching = (v({CORE}.bsin) - v({CORE}.bsip)) / tank",
+              f"let coupling = (v({CORE}.bcqp) - v({CORE}.bcqn)) / (-tank)",
               "wrdata core_ac.dat switching coupling"]
     for index, level in enumerate(points):
         lines += [f"alter vtunesource dc = {level}",
                   f"noise v(i_p, i_n) vholdi_p lin {count} {start:g} {stop:g}",
                   f"wrdata core_noise{index}.dat noise{2 * index + 1}.onoise_spectrum"]
     body = "\n".join([static_code(code), hold_sources(), control(lines)])
-    simulate(BENCH, folder, analog_deck(folder, f"core_code{code}", body))
+    simulate(BENCH, folder, analog_deck(folder, f"core_code{code}", body, band=band))
 
     tails = read_data(folder / "core_op.dat")
     currents = {meter: abs(float(np.real(column(tails, f"tail_{meter}", "core_op.dat")[0]))) for meter in meters}
@@ -299,25 +470,110 @@ def core_run(folder, code, points=()):
         column(drives, "coupling", "core_ac.dat"), noise
 
 
+def tuning_noise_run(folder, code, band, gains, control_net):
+    """Frequency noise at each control point, from a noiseless sum of every slice's gain times its bias.
+
+    gains holds, for each control point, {gate net: gain in GHz/V}. A chain of voltage-controlled
+    sources adds K * (v(gate) - v(control)) over all slices, so that .noise adds each source's
+    transfer to every slice that it feeds as amplitudes before squaring. The sum lives in this deck
+    alone. Returns the density in Hz/rtHz at each offset for each point, and each noise source's
+    density at 1 MHz for each point.
+    """
+    # Chain one source a slice for each control point
+    lines, outputs = [], []
+    for index, point in enumerate(gains):
+        previous = "0"
+        for number, (gate, gain) in enumerate(sorted(point.items())):
+            node = f"sum{index}_{number}"
+            lines.append(f"esum{index}_{number} {node} {previous} {CORE}.{gate} {control_net} {gain:.9e}")
+            previous = node
+        outputs.append(previous)
+
+    # Give .noise an input source with an AC value, which the sum does not use
+    lines += ["vreference reference 0 dc 0 ac 1", "rreference reference 0 1 noisy=0"]
+
+    # Run a noise sweep and a source summary at each point
+    # A noise sweep makes two plots and a run with a source summary one, hence the plot numbers.
+    steps = ["set filetype=ascii"]
+    for index, (level, output) in enumerate(zip(POINTS, outputs)):
+        steps += [f"alter vtunesource dc = {level}",
+                  f"noise v({output}) vreference dec 10 {OFFSETS_HZ[0]:g} {OFFSETS_HZ[-1]:g}",
+                  f"wrdata tuning{index}.dat noise{3 * index + 1}.onoise_spectrum",
+                  f"noise v({output}) vreference lin 1 {OFFSET_HZ:g} {OFFSET_HZ:g} 1",
+                  f"setplot noise{3 * index + 3}", f"write tuning_sources{index}.raw"]
+    body = "\n".join([static_code(code), *lines, control(steps)])
+    simulate(BENCH, folder, analog_deck(folder, "tuning_noise", body, band=band))
+
+    # Read the densities in Hz/rtHz, since the gains are in GHz/V
+    densities, sources = [], []
+    for index in range(len(POINTS)):
+        name = f"tuning{index}.dat"
+        table = read_data(folder / name)
+        offsets = column(table, "frequency", name).real
+        if offsets.size != OFFSETS_HZ.size or not np.allclose(offsets, OFFSETS_HZ, rtol=1e-6):
+            raise ModelError(f"{name}: offsets differ from the model's")
+        densities.append(1e9 * np.real(column(table, f"noise{3 * index + 1}.onoise_spectrum", name)))
+        sources.append({name: 1e9 * value for name, value in read_raw(folder / f"tuning_sources{index}.raw").items()})
+    return densities, sources
+
+
+def source_groups(densities, resistors, feeders, vtune_resistor="rtune"):
+    """Noise power of each group of sources (slice resistors, tap network, vtune's source, the rest).
+
+    ngspice lists each device's total and its parts, and the parts are left out. The groups must add
+    up to the total.
+    """
+    names = {name for name in densities if name.startswith("onoise_") and name != "onoise_spectrum"}
+    totals = [name for name in names
+              if not any(name[:index] in names for index in range(len(name)) if name[index] == "_")]
+    powers = dict.fromkeys(("resistors", "taps", "vtune", "other"), 0.0)
+    for name in totals:
+        path = name[len("onoise_"):]
+        if any(f"{CORE}.{resistor}." in path for resistor in resistors):
+            group = "resistors"
+        elif any(feeder in path for feeder in feeders):
+            group = "taps"
+        elif path == vtune_resistor:
+            group = "vtune"
+        else:
+            group = "other"
+        powers[group] += densities[name] ** 2
+    total = densities.get("onoise_spectrum")
+    if total is None or not math.isclose(sum(powers.values()), total ** 2, rel_tol=0.02):
+        raise ModelError("the noise sources do not add up to the total")
+    return powers
+
+
 def transistor_frequencies(folder):
-    """Held code from the search at the trim, then the frequency at each control point, in GHz."""
-    held, figures = tuning_sweep(BENCH, folder)
-    return held, [value for name, value in figures if name == "f_ghz"]
+    """Band and held code from the searches at the trim, then the vtune node's level and the frequency at each point."""
+    band, held, figures = tuning_sweep(BENCH, folder)
+    levels = [value for name, value in figures if name == "vtune_v"]
+    frequencies = [value for name, value in figures if name == "f_ghz"]
+    if len(levels) != len(POINTS) or len(frequencies) != len(POINTS):
+        raise ModelError(f"the tuning sweep gave {len(frequencies)} points, expected {len(POINTS)}")
+    return band, held, levels, frequencies
 
 
 # Model
 
-class Tank:
-    """Everything the frequency and noise predictions need at one corner and code."""
+class Slice:
+    """One slice at a tank node: its MOS law, coupling impedance, gate admittance and bias."""
 
-    def __init__(self, varactor, fingers, loss_curve, inductance, capacitance, wiring, omega, loop, inductor,
-                 currents, drive_omega, switching, coupling, vdd):
-        self.varactor, self.fingers, self.loss_curve = varactor, fingers, loss_curve
+    def __init__(self, node, capacitance, loss, bias, coupling, passive):
+        self.node, self.capacitance, self.loss = node, capacitance, loss
+        self.bias, self.coupling, self.passive = bias, coupling, passive
+
+
+class Tank:
+    """Everything the frequency and noise predictions need at one corner, band and code."""
+
+    def __init__(self, slices, inductance, capacitance, wiring, omega, loop, inductor,
+                 currents, drive_omega, switching, coupling):
+        self.slices = slices
         self.inductance, self.capacitance, self.wiring = inductance, capacitance, wiring
         self.omega, self.loop, self.inductor = omega, loop, inductor
         self.switching_current, self.coupling_current = currents
         self.drive_omega, self.switching, self.coupling = drive_omega, switching, coupling
-        self.vdd = vdd
 
     def phases(self, omega):
         """Phase of the switching and coupling base drives at omega."""
@@ -325,31 +581,104 @@ class Tank:
             return float(np.interp(omega, self.drive_omega, np.unwrap(np.angle(values))))
         return angle(self.switching), angle(self.coupling)
 
-    def at(self, vtune, peak=None):
+    def varactor(self, omega, vtune, swing, offsets):
+        """Differential admittance of the slices under a differential peak swing."""
+        nodes = {}
+        for index, piece in enumerate(self.slices):
+            bias = piece.bias(vtune) - vtune + offsets.get(index, 0.0)
+            admittance, _ = model.large_signal_slice(omega, piece.capacitance, piece.loss, bias, swing / 2,
+                                                     piece.coupling(omega), piece.passive(omega))
+            nodes[piece.node] = nodes.get(piece.node, 0.0) + admittance
+        if len(nodes) != 2:
+            raise ModelError(f"slices on {len(nodes)} nodes of the tank, expected 2")
+        return model.differential_admittance(*nodes.values())
+
+    def at(self, vtune, peak=None, offsets=None, start=None):
         """Frequency, capacitance, conductance, amplitude and loaded Q at a control voltage.
 
-        The swing sets the varactor's large-signal capacitance and the pairs' drive sets the
-        swing, so both are iterated from the trim amplitude.
+        The swing sets the slices' large-signal admittance and the pairs' drive sets the swing, so
+        both are iterated until neither moves, from the trim amplitude or from a nearby solution.
         """
-        bias = self.vdd - vtune
+        offsets = offsets or {}
         swing = TRIM_AMPLITUDE if peak is None else peak
-        frequency = None
-        for _ in range(8):
-            varactor = model.large_signal_capacitance(
-                lambda v: self.varactor.capacitance(v, self.fingers), bias, swing / 2)
-            loss = model.large_signal_conductance(
-                lambda v: np.interp(v, *self.loss_curve), bias, swing / 2)
-            capacitance = self.capacitance + self.wiring + varactor / 2
-            omega = 1 / math.sqrt(self.inductance * capacitance) if frequency is None else 2 * math.pi * frequency
-            conductance = model.tank_conductance(self.omega, self.loop, self.inductor, omega) + loss / 2
+        frequency = TARGET_GHZ * 1e9
+        if start is not None:
+            frequency = start["frequency"]
+            swing = start["amplitude"] if peak is None else peak
+        for _ in range(ITERATIONS):
+            omega = 2 * math.pi * frequency
+            varactor = self.varactor(omega, vtune, swing, offsets)
+            capacitance = self.capacitance + self.wiring + varactor.imag / omega
+            conductance = model.tank_conductance(self.omega, self.loop, self.inductor, omega) + varactor.real
             alpha, beta = self.phases(omega)
             tangent = model.coupling_tangent(self.switching_current, self.coupling_current, alpha, beta)
-            frequency = model.oscillation_frequency(self.inductance, capacitance, conductance, tangent)
+            updated = model.oscillation_frequency(self.inductance, capacitance, conductance, tangent)
+            previous_swing = swing
             if peak is None:
                 swing = model.amplitude(self.switching_current, self.coupling_current, alpha, beta, conductance)
+            settled = abs(updated / frequency - 1) < CONVERGED and abs(swing - previous_swing) < CONVERGED
+            frequency = updated
+            if settled:
+                break
+        else:
+            raise ModelError(f"frequency and swing did not settle at vtune {vtune:g} V")
         q_loaded = 2 * math.pi * frequency * capacitance / conductance
         return dict(frequency=frequency, capacitance=capacitance, conductance=conductance, amplitude=swing,
                     q_loaded=q_loaded, alpha=alpha, beta=beta)
+
+    def gains(self, vtune):
+        """Frequency change per volt of each slice's own bias, in Hz/V, with the swing free to follow."""
+        centre = self.at(vtune)
+        result = []
+        for index in range(len(self.slices)):
+            high = self.at(vtune, offsets={index: BIAS_STEP_V}, start=centre)["frequency"]
+            low = self.at(vtune, offsets={index: -BIAS_STEP_V}, start=centre)["frequency"]
+            result.append((high - low) / (2 * BIAS_STEP_V))
+        return result
+
+
+def interpolated(x, y):
+    """A function of one value that interpolates a sampled curve, real or complex."""
+    if np.iscomplexobj(y):
+        return lambda value: complex(np.interp(value, x, y.real), np.interp(value, x, y.imag))
+    return lambda value: np.interp(value, x, y)
+
+
+def build_slices(network, curves, fits, biases, passive_omega, passives, law):
+    """Slices of the I tank with the tanh law of their group, or with its raw AC curve interpolated."""
+    built = []
+    for piece in network["slices"]:
+        if MIRROR[piece["node"]] != piece["node"]:
+            continue
+        capacitance_curves, loss_curves = curves[piece["group"]]
+        count = fingers(piece)
+        if law == "tanh":
+            capacitance = functools.partial(fits[piece["group"]].capacitance, fingers=count)
+        else:
+            capacitance = interpolated(*capacitance_curves[count])
+        resistor = interpolated(passive_omega, passives[piece["resistor_kind"]])
+        built.append(Slice(
+            piece["node"], capacitance, interpolated(*loss_curves[count]),
+            interpolated(POINTS, biases[piece["gate"]]),
+            interpolated(passive_omega, 1.0 / passives[piece["coupling_kind"]]),
+            lambda omega, resistor=resistor, wiring=piece["wiring"]: resistor(omega) + 1j * omega * wiring))
+    return built
+
+
+def pair_twins(slices):
+    """Pair every Q slice with an I slice of the same kind, since the model is built from the I tank."""
+    def signature(piece):
+        return (MIRROR[piece["node"]], piece["tap"], piece["mos"]["model"],
+                tuple(sorted(piece["mos"]["parameters"].items())), piece["coupling_kind"], piece["resistor_kind"])
+    in_i = [piece for piece in slices if MIRROR[piece["node"]] == piece["node"]]
+    in_q = sorted((piece for piece in slices if MIRROR[piece["node"]] != piece["node"]), key=signature)
+    order = sorted(range(len(in_i)), key=lambda index: signature(in_i[index]))
+    if [signature(in_i[index]) for index in order] != [signature(piece) for piece in in_q]:
+        raise ModelError("the Q tank's slices differ from the I tank's")
+    for index, piece in enumerate(in_i):
+        piece["twin"] = index
+    for index, piece in zip(order, in_q):
+        piece["twin"] = index
 
 
 def model_code(tank):
@@ -363,11 +692,10 @@ def model_code(tank):
     return min(31, max(1, math.ceil(TRIM_AMPLITUDE / per_code - 1e-9)))
 
 
-def write_curves(path, model_points, transistor_points, noise_points):
+def write_curves(path, curves):
     lines = ["curve,x,y"]
-    lines += [f"f_model_ghz_vs_vtune_v,{x:.4g},{y:.6g}" for x, y in model_points]
-    lines += [f"f_transistor_ghz_vs_vtune_v,{x:.4g},{y:.6g}" for x, y in transistor_points]
-    lines += [f"pn_estimate_dbc_vs_offset_hz,{x:.6g},{y:.4f}" for x, y in noise_points]
+    for name, points in curves.items():
+        lines += [f"{name},{x:.6g},{y:.6g}" for x, y in points]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -376,57 +704,105 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
     figures = []
 
-    def report(name, value):
+    def report(name, value, note=""):
         figures.append((name, value))
-        progress(BENCH, measure.format_figure(name, value))
+        progress(BENCH, measure.format_figure(name, value) + note)
 
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
         temperature = float(os.environ["SIGNOFF_TEMP"])
 
-        # Check that poly resistors make noise
-        ratio = rppd_check(folder, temperature)
-        report("rppd_noise_ratio", ratio)
-        if not 0.8 <= ratio <= 1.25:
-            raise ModelError(f"rppd noise is {ratio:.3g} of 4kTR, so .noise cannot be trusted")
+        # Check that the poly resistors make noise
+        for kind, size in NOISE_CHECKS.items():
+            ratio = resistor_noise_ratio(folder, temperature, kind, size)
+            report(f"{kind}_noise_ratio", ratio)
+            if not 0.8 <= ratio <= 1.25:
+                raise ModelError(f"{kind} noise is {ratio:.3g} of 4kTR, so .noise cannot be trusted")
 
-        # Read the tank's varactors and wiring from the netlist
-        netlist, size, wiring, wiring_q, hbts = core_netlist(folder)
-        width, fingers, length = size
-        report("wiring_c_ff", wiring * 1e15)
-        report("wiring_q_c_ff", wiring_q * 1e15)
+        # Read the tuning network and the wiring from the netlist
+        network = read_netlist(folder)
+        slices = network["slices"]
+        groups = slice_groups(slices)
+        progress(BENCH, f"{len(slices)} slices in {len(groups)} groups, {len(network['switches'])} band switches, "
+                        f"control net {network['control']}")
+        report("wiring_c_ff", network["wiring"] * 1e15)
+        report("wiring_q_c_ff", network["wiring_q"] * 1e15)
 
-        # Fit the varactor at several finger counts
-        counts = sorted(set(FINGERS) | {fingers})
-        curves, losses = varactor_curves(folder, size, vdd, counts)
-        varactor, residual = model.fit_varactor(curves)
+        # Run the transistors first at the typical corner, since they choose the band
+        transistor = None
+        if corner == "tt":
+            band, held, levels, measured = transistor_frequencies(folder)
+            transistor = dict(band=band, held=held, levels=levels, measured=measured)
+
+        # Fit each group's MOS law at its own bias
+        biases = gate_biases(folder, slices)
+        curves = slice_curves(folder, groups, biases)
+        fits, residual = {}, 0.0
+        for label, pieces in groups.items():
+            fits[label], worst = model.fit_varactor(curves[label][0])
+            residual = max(residual, worst)
         report("varactor_fit_residual_pct", residual)
-        cm0, cm1, vm0, vm1 = varactor.coefficients(fingers)
-        report("varactor_cm0_ff", cm0 * 1e15)
-        report("varactor_cm1_ff", cm1 * 1e15)
-        report("varactor_vm0_v", vm0)
-        report("varactor_vm1_v", vm1)
+        for label, pieces in groups.items():
+            report(f"slice_{label}_bias_v", float(biases[pieces[0]["gate"]][POINTS.index(TRIM_V)]))
+            sizes = sorted({fingers(piece) for piece in pieces})
+            for count in sizes:
+                name = label if len(sizes) == 1 else f"{label}_f{count}"
+                cm0, cm1, vm0, vm1 = fits[label].coefficients(count)
+                report(f"slice_{name}_fingers", count)
+                report(f"slice_{name}_cm0_ff", cm0 * 1e15)
+                report(f"slice_{name}_cm1_ff", cm1 * 1e15)
+                report(f"slice_{name}_vm0_v", vm0)
+                report(f"slice_{name}_vm1_v", vm1)
 
-        # Extract L and C from the series loop
-        omega, loop, inductor, shifted = tank_runs(folder, netlist, hbts)
-        inductance = model.series_inductance(omega, loop)
-        capacitance = model.series_capacitance(omega, loop)
-        report("tank_l_nh", inductance * 1e9)
-        report("tank_c_ff", capacitance * 1e15)
+        # Measure the coupling capacitors and gate resistors
+        passive_omega, passives = passive_runs(folder, slices)
+        pair_twins(slices)
+        laws = {law: build_slices(network, curves, fits, biases, passive_omega, passives, law)
+                for law in ("tanh", "raw")}
 
-        # Find the model's own code with the pairs at full scale
-        currents, drive_omega, switching, coupling, _ = core_run(folder, 31)
-        tank = Tank(varactor, fingers, losses[fingers], inductance, capacitance, wiring, omega, loop, inductor,
-                    (currents["isw"], currents["icpl"]), drive_omega, switching, coupling, vdd)
-        code = model_code(tank)
+        # Extract L and C of the rest of the tank at every band, with the real admittance taken out
+        # The band bank stays in the core at each band's switch states, so its capacitance comes from
+        # the same extraction.
+        omega, loops, inductor = tank_runs(folder, network["path"], vdd)
+        reactive = [model.lossless_loop(omega, loop, inductor) for loop in loops]
+        inductances = [model.series_inductance(omega, loop) for loop in reactive]
+        capacitances = [model.series_capacitance(omega, loop) for loop in reactive]
+
+        def tank_at(band, law, core):
+            currents, drive_omega, switching, coupling = core[:4]
+            return Tank(laws[law], inductances[band], capacitances[band], network["wiring"], omega, loops[band],
+                        inductor, (currents["isw"], currents["icpl"]), drive_omega, switching, coupling)
+
+        # Choose the band nearest the target at the trim, with the pairs at full scale
+        # A band whose frequency leaves the tank sweep is far from the target, so it is passed over.
+        full = core_run(folder, 31, 0)
+        predicted = []
+        for band in range(BANDS):
+            try:
+                predicted.append(tank_at(band, "tanh", full).at(TRIM_V, peak=TRIM_AMPLITUDE)["frequency"] * 1e-9)
+            except ModelError as failure:
+                progress(BENCH, f"band {band} passed over: {failure}")
+                predicted.append(math.inf)
+        own_band = measure.nearest_band(predicted, TARGET_GHZ)
+        report("model_band", own_band)
+        band = own_band if transistor is None else transistor["band"]
+        report("band", band)
+        report("tank_l_nh", inductances[band] * 1e9)
+        report("tank_c_ff", capacitances[band] * 1e15)
+        # Report the bank over band 0, where every bit is off
+        report("bank_c_ff", (capacitances[band] - capacitances[0]) * 1e15)
+        report("bank_step_c_ff", (capacitances[-1] - capacitances[0]) / (BANDS - 1) * 1e15)
+
+        # Find the model's own code at that band, then bias the core there and predict
+        code = model_code(tank_at(band, "tanh", full))
         report("code", code)
-
-        # Bias the core at that code, and predict
-        currents, drive_omega, switching, coupling, noise = core_run(folder, code, POINTS)
-        tank = Tank(varactor, fingers, losses[fingers], inductance, capacitance, wiring, omega, loop, inductor,
-                    (currents["isw"], currents["icpl"]), drive_omega, switching, coupling, vdd)
+        core = core_run(folder, code, band, POINTS)
+        currents, drive_omega, noise = core[0], core[1], core[4]
+        tank = tank_at(band, "tanh", core)
+        raw = tank_at(band, "raw", core)
         report("coupling_ratio", currents["icpl"] / currents["isw"])
-        fine = [(level, tank.at(level)) for level in FINE_POINTS]
+        fine = [tank.at(level)["frequency"] * 1e-9 for level in FINE_POINTS]
+        fine_raw = [raw.at(level)["frequency"] * 1e-9 for level in FINE_POINTS]
         predictions = [tank.at(level) for level in POINTS]
         trim = tank.at(TRIM_V)
         report("amp_model_v", trim["amplitude"])
@@ -436,32 +812,63 @@ def main():
         report("loaded_q", trim["q_loaded"])
         for level, point in zip(POINTS, predictions):
             report(f"f_model_{point_name(level)}_ghz", point["frequency"] * 1e-9)
+        report("tanh_freq_error_pct", model.frequency_error_pct(fine, fine_raw))
+
+        # Find each slice's gain from the tanh law at each control point
+        # The I and Q tanks lock to one frequency, the mean of their own to first order, so a slice
+        # moves the pair by half of what it moves its own tank. Q slices take the gain of their I twin.
+        gains = []
+        for level in POINTS:
+            own = tank.gains(level)
+            gains.append({piece["gate"]: 0.5e-9 * own[piece["twin"]] for piece in slices})
+        trim_gains = gains[POINTS.index(TRIM_V)]
+        for label, pieces in groups.items():
+            report(f"slice_{label}_gain_ghz_per_v", sum(trim_gains[piece["gate"]] for piece in pieces))
+        report("gain_model_ghz_per_v", sum(trim_gains.values()))
 
         # Estimate phase noise at each control point, and keep the worst
-        # The estimate is Leeson's formula with the noise factor from .noise at the DC operating point,
-        # not a periodic noise analysis, and the flicker corner is left out because none is measured.
-        # Ps is A^2 G / 2, the power that the model amplitude drives into the tank's parallel loss G,
-        # and QL is omega C / G with the same G, so the three terms share one loss.
-        progress(BENCH, "phase noise below is a Leeson estimate, not a simulated spectrum")
+        # The Leeson term takes its noise factor from .noise at the DC operating point, not from a
+        # periodic noise analysis, and leaves the flicker corner out. Ps is A^2 G / 2 and QL is
+        # omega C / G with the same parallel loss G. The tuning term is the frequency noise at 1 MHz
+        # that the slices' bias network and vtune's source put on the slices, through each slice's gain.
+        progress(BENCH, "phase noise below is an estimate from .noise, not a simulated spectrum")
+        tuning, sources = tuning_noise_run(folder, code, band, gains, network["control"])
         worst = None
-        for level, point, density in zip(POINTS, predictions, noise):
+        for index, (level, point, density) in enumerate(zip(POINTS, predictions, noise)):
             current = float(np.interp(2 * math.pi * point["frequency"], drive_omega, density))
             factor = model.noise_factor(current, point["conductance"], temperature)
             power = model.signal_power(point["amplitude"], point["conductance"])
-            estimate = model.leeson_dbc(1e6, point["frequency"], point["q_loaded"], power, factor, temperature)
+            leeson = model.leeson_dbc(OFFSET_HZ, point["frequency"], point["q_loaded"], power, factor, temperature)
+            upconverted = model.frequency_noise_dbc(float(np.interp(OFFSET_HZ, OFFSETS_HZ, tuning[index])),
+                                                    OFFSET_HZ)
+            total = model.power_sum_dbc(leeson, upconverted)
             report(f"noise_factor_{point_name(level)}", factor)
-            report(f"pn_estimate_1mhz_{point_name(level)}_dbc", estimate)
-            if worst is None or estimate > worst[0]:
-                worst = (estimate, level, point, power, factor)
-        estimate, level, point, power, factor = worst
-        report("noise_factor", factor)
-        report("signal_power_mw", power * 1e3)
-        report("pn_1mhz_dbc", estimate)
-        curve = model.leeson_dbc(OFFSETS_HZ, point["frequency"], point["q_loaded"], power, factor, temperature)
+            report(f"pn_leeson_1mhz_{point_name(level)}_dbc", leeson)
+            report(f"pn_tuning_1mhz_{point_name(level)}_dbc", upconverted)
+            if worst is None or total > worst["total"]:
+                worst = dict(index=index, level=level, point=point, power=power, factor=factor, leeson=leeson,
+                             upconverted=upconverted, total=total)
+        point = worst["point"]
+        report("pn_vtune_v", worst["level"])
+        report("noise_factor", worst["factor"])
+        report("signal_power_mw", worst["power"] * 1e3)
+        report("pn_leeson_1mhz_dbc", worst["leeson"], ESTIMATE)
+        report("pn_tuning_1mhz_dbc", worst["upconverted"], ESTIMATE)
+        powers = source_groups(sources[worst["index"]], [piece["resistor"]["name"] for piece in slices],
+                               network["feeders"])
+        for group, power in powers.items():
+            report(f"pn_tuning_{group}_1mhz_dbc", model.frequency_noise_dbc(math.sqrt(power), OFFSET_HZ),
+                   ESTIMATE)
+        report("pn_1mhz_dbc", worst["total"], ESTIMATE)
+        leeson_curve = model.leeson_dbc(OFFSETS_HZ, point["frequency"], point["q_loaded"], worst["power"],
+                                        worst["factor"], temperature)
+        tuning_curve = model.frequency_noise_dbc(tuning[worst["index"]], OFFSETS_HZ)
+        total_curve = 10 * np.log10(10 ** (leeson_curve / 10) + 10 ** (tuning_curve / 10))
 
         # Predict the I/Q error from the HBT area mismatch
-        variance = sum((model.series_capacitance(omega, shifted_loop) - capacitance) ** 2 / count
-                       for _, count, shifted_loop in shifted)
+        shifted = mismatch_runs(folder, network["path"], network["hbts"], band)
+        variance = sum((model.series_capacitance(omega, model.lossless_loop(omega, loop, inductor))
+                        - capacitances[band]) ** 2 / count for _, count, loop in shifted)
         mismatch = math.sqrt(2 * variance) / trim["capacitance"]
         sensitivity = model.iq_sensitivity_deg(currents["isw"], currents["icpl"], trim["alpha"], trim["beta"],
                                                trim["q_loaded"])
@@ -469,18 +876,26 @@ def main():
         report("iq_error_3sigma_deg", 3 * sensitivity * mismatch)
 
         # Compare with the transistors at the typical corner
-        transistor = []
-        if corner == "tt":
-            held, measured = transistor_frequencies(folder)
-            report("held_code", held)
-            for level, frequency in zip(POINTS, measured):
-                report(f"f_transistor_{point_name(level)}_ghz", frequency)
-            transistor = list(zip(POINTS, measured))
-            report("freq_error_pct", model.frequency_error_pct(
-                [point["frequency"] * 1e-9 for point in predictions], measured))
+        # Each point is compared at the vtune node's own level, which lags the source through 1 kohm.
+        compared = []
+        if transistor is not None:
+            report("held_code", transistor["held"])
+            for point, level, frequency in zip(POINTS, transistor["levels"], transistor["measured"]):
+                report(f"vtune_transistor_{point_name(point)}_v", level)
+                report(f"f_transistor_{point_name(point)}_ghz", frequency)
+            compared = list(zip(transistor["levels"], transistor["measured"]))
+            for name, law in (("raw_freq_error_pct", raw), ("freq_error_pct", tank)):
+                report(name, model.frequency_error_pct([law.at(level)["frequency"] * 1e-9
+                                                        for level in transistor["levels"]], transistor["measured"]))
 
-        write_curves(folder / "model_curves.csv", [(level, point["frequency"] * 1e-9) for level, point in fine],
-                     transistor, list(zip(OFFSETS_HZ, curve)))
+        write_curves(folder / "model_curves.csv", {
+            "f_model_ghz_vs_vtune_v": list(zip(FINE_POINTS, fine)),
+            "f_raw_ghz_vs_vtune_v": list(zip(FINE_POINTS, fine_raw)),
+            "f_transistor_ghz_vs_vtune_v": compared,
+            "pn_estimate_dbc_vs_offset_hz": list(zip(OFFSETS_HZ, total_curve)),
+            "pn_leeson_dbc_vs_offset_hz": list(zip(OFFSETS_HZ, leeson_curve)),
+            "pn_tuning_dbc_vs_offset_hz": list(zip(OFFSETS_HZ, tuning_curve)),
+        })
     except (ModelError, measure.MeasureError) as failure:
         print(f"{BENCH}: error: {failure}", file=sys.stderr)
         return 1

@@ -156,6 +156,24 @@ def series_capacitance(omega, impedance):
     return float(-1.0 / slope)
 
 
+def lossless_loop(omega, loop, inductor):
+    """The loop with the real part of the core's admittance taken out.
+
+    The core (the loop less the inductor) is the tank's capacitance shunted by every parallel loss,
+    which bends imag(Z) away from omega L - 1/(omega C). Keeping the core's susceptance and the
+    inductor's reactance alone leaves a loop whose slopes give L and C without that bend.
+    """
+    omega, loop = loop_impedance(omega, loop)
+    _, inductor = loop_impedance(omega, inductor)
+    core = loop - inductor
+    if np.any(np.abs(core) == 0):
+        raise ModelError("the loop equals the inductor, so the core has no impedance")
+    susceptance = np.imag(1.0 / core)
+    if np.any(susceptance <= 0):
+        raise ModelError("the core is not capacitive over the whole sweep")
+    return 1j * inductor.imag - 1j / susceptance
+
+
 def tank_conductance(omega, loop, inductor, at):
     """Parallel loss of the tank at the angular frequency at, from the loop and the inductor alone.
 
@@ -168,6 +186,138 @@ def tank_conductance(omega, loop, inductor, at):
         raise ModelError(f"{at / 2 / np.pi:.4g} Hz lies outside the tank sweep")
     total = np.real(1.0 / inductor) + np.real(1.0 / (loop - inductor))
     return float(np.interp(at, omega, total))
+
+
+# Varactor slices
+
+def gate_divider(coupling, gate):
+    """Fraction of a tank node's swing that reaches a slice's gate through the coupling impedance."""
+    return 1.0 / (1.0 + coupling * gate)
+
+
+def slice_admittance(coupling, gate):
+    """Admittance of a slice at its tank node, the coupling impedance in series with the gate's admittance."""
+    return gate / (1.0 + coupling * gate)
+
+
+def differential_admittance(positive, negative):
+    """Admittance between two tank nodes whose own admittances return to AC ground."""
+    total = positive + negative
+    if np.any(total == 0):
+        raise ModelError("a tank node has no admittance")
+    return positive * negative / total
+
+
+def large_signal_slice(omega, capacitance, loss, bias, swing, coupling, passive, iterations=20, tolerance=1e-9):
+    """Admittance of a slice at its tank node under a node swing of the given peak, and its gate's swing.
+
+    capacitance and loss are the MOS law against gate-to-channel voltage, and passive is the rest of
+    the gate's admittance (its bias resistor and wiring). The gate's swing sets the MOS's large-signal
+    capacitance, which in turn sets the coupling divider, so the two are iterated from the node's swing.
+    """
+    swing = float(checked("slice swing", swing))
+    if swing < 0:
+        raise ModelError(f"slice swing must not be negative, got {swing:g}")
+    gate_swing = swing
+    for _ in range(iterations):
+        gate = passive + large_signal_conductance(loss, bias, gate_swing) \
+            + 1j * omega * large_signal_capacitance(capacitance, bias, gate_swing)
+        previous, gate_swing = gate_swing, swing * abs(gate_divider(coupling, gate))
+        if abs(gate_swing - previous) <= tolerance * swing:
+            break
+    else:
+        raise ModelError(f"the gate swing of a slice did not settle at bias {bias:g} V")
+    return complex(slice_admittance(coupling, gate)), gate_swing
+
+
+# Netlist
+
+MOS_MODEL = re.compile(r"sg13_(lv|hv)_[np]mos")
+RESISTOR_MODELS = ("rppd", "rhigh", "rsil")
+CAPACITOR_MODELS = ("cap_cmim",)
+
+
+def strip_comment(line):
+    return re.split(r"[;$]", line, maxsplit=1)[0].strip()
+
+
+def devices(netlist, name):
+    """Elements of one subcircuit as dicts of name, nodes, model and parameters (lower case).
+
+    A kit device is an instance line whose last field before the parameters is the model. A plain
+    element (c, r, l) keeps its value as the parameter value.
+    """
+    found = []
+    for line in subcircuit_lines(netlist, name)[1:-1]:
+        line = strip_comment(line).lower()
+        fields = line.split()
+        if not fields or fields[0].startswith(("*", ".")):
+            continue
+        if fields[0].startswith("x"):
+            plain = [field for field in fields[1:] if "=" not in field]
+            if len(plain) < 2:
+                raise ModelError(f"instance line '{line}' has no nodes")
+            parameters = dict(field.split("=", 1) for field in fields[1:] if "=" in field)
+            found.append(dict(name=fields[0], nodes=plain[:-1], model=plain[-1], parameters=parameters))
+        elif fields[0][0] in "crl":
+            if len(fields) < 4:
+                raise ModelError(f"element line '{line}' is short")
+            found.append(dict(name=fields[0], nodes=fields[1:3], model=fields[0][0], parameters={"value": fields[3]}))
+    return found
+
+
+def tuning_network(netlist, subckt, tank_nodes):
+    """Varactor slices and band switches of a subcircuit, found by their connections.
+
+    A slice is a MOS with drain and source on one net (the control) whose gate is reached from a
+    tank node through a capacitor and biased through one resistor from a tap. A band switch is a
+    MOS whose drain and source each reach a tank node through a capacitor.
+    """
+    elements = devices(netlist, subckt)
+    tank_nodes = [node.lower() for node in tank_nodes]
+
+    # Capacitors from a tank node to another net
+    coupled = {}
+    for device in elements:
+        if device["model"] in CAPACITOR_MODELS and len(device["nodes"]) == 2:
+            first, second = device["nodes"]
+            if first in tank_nodes and second not in tank_nodes:
+                coupled.setdefault(second, []).append((first, device))
+            elif second in tank_nodes and first not in tank_nodes:
+                coupled.setdefault(first, []).append((second, device))
+
+    # Resistors on each net
+    resistors = {}
+    for device in elements:
+        if device["model"] in RESISTOR_MODELS:
+            for node in device["nodes"][:2]:
+                resistors.setdefault(node, []).append(device)
+
+    slices, switches = [], []
+    for device in elements:
+        if not MOS_MODEL.fullmatch(device["model"]) or len(device["nodes"]) != 4:
+            continue
+        drain, gate, source, _ = device["nodes"]
+        if drain == source and gate in coupled and drain not in tank_nodes:
+            if len(coupled[gate]) != 1:
+                raise ModelError(f"gate {gate} of {device['name']} is reached through {len(coupled[gate])} capacitors")
+            node, coupling = coupled[gate][0]
+            found = [resistor for resistor in resistors.get(gate, []) if resistor["nodes"][:2].count(gate) == 1]
+            if len(found) != 1:
+                raise ModelError(f"gate {gate} of {device['name']} has {len(found)} bias resistors, expected 1")
+            resistor = found[0]
+            tap = resistor["nodes"][1] if resistor["nodes"][0] == gate else resistor["nodes"][0]
+            slices.append(dict(mos=device, node=node, gate=gate, control=drain, coupling=coupling,
+                               resistor=resistor, tap=tap))
+        elif drain != source and drain in coupled and source in coupled:
+            ends = sorted({coupled[drain][0][0], coupled[source][0][0]})
+            switches.append(dict(mos=device, nodes=ends, gate=gate))
+    if not slices:
+        raise ModelError(f"no varactor slice on the tank nodes of {subckt}")
+    controls = {piece["control"] for piece in slices}
+    if len(controls) != 1:
+        raise ModelError(f"slices sit on several control nets: {sorted(controls)}")
+    return slices, switches
 
 
 # Extracted wiring
@@ -285,6 +435,23 @@ def leeson_dbc(offset, frequency, q_loaded, power, factor, temperature):
     floor = 2 * factor * BOLTZMANN * kelvin(temperature) / power
     result = 10 * np.log10(floor * (1 + (frequency / (2 * q_loaded * offset)) ** 2))
     return float(result) if result.ndim == 0 else result
+
+
+def frequency_noise_dbc(density, offset):
+    """Phase noise L = S_f / (2 offset^2) of a frequency noise density S_f^0.5 in Hz/rtHz."""
+    density = checked("frequency noise density", density)
+    offset = checked("offset frequency", offset, positive=True)
+    if np.any(density < 0):
+        raise ModelError("frequency noise density is negative")
+    with np.errstate(divide="ignore"):
+        result = 10 * np.log10(density ** 2 / (2 * offset ** 2))
+    return float(result) if result.ndim == 0 else result
+
+
+def power_sum_dbc(*terms):
+    """Sum of uncorrelated noise terms given in dB."""
+    terms = checked("noise terms", terms)
+    return float(10 * np.log10(np.sum(10 ** (terms / 10))))
 
 
 def frequency_error_pct(predicted, measured):
