@@ -13,8 +13,14 @@ vrefsource vref_source 0 1.0
 rref vref_source vref 100
 
 * varactor control through 1 kohm
-vtunesource vtune_source 0 0.75
+vtunesource vtune_source 0 0.4
 rtune vtune_source vtune 1k
+
+* band 8, static levels through 50 ohm
+rband0 band0 0 50
+rband1 band1 0 50
+rband2 band2 0 50
+rband3 vdd band3 50
 
 * code 20, the typical held code, from 1 ns on, 50 ps edges through 50 ohm
 vcode code_source 0 pwl(0 0 1n 0 1.05n {vdd})
@@ -24,9 +30,10 @@ rcode0 b0 0 50
 rcode1 b1 0 50
 rcode3 b3 0 50
 
-xbias vdd 0 vref nbias nbias_d nbias_b vbase bias
+xbias vdd 0 vref nbias nbias_d nbias_b vbase tap1 tap2 tap3 tap4 bias
 xdac b0 b1 b2 b3 b4 nbias ti_sw ti_cpl tq_sw tq_cpl 0 tail_dac
-xcore i_p i_n q_p q_n vtune vbase ti_sw ti_cpl tq_sw tq_cpl 0 quad_core
+xcore i_p i_n q_p q_n vtune tap1 tap2 tap3 tap4 band0 band1 band2 band3 vbase ti_sw ti_cpl tq_sw tq_cpl 0
++ quad_core
 xtanki i_p i_n vdd tank_inductor
 xtankq q_p q_n vdd tank_inductor
 xloadi i_p i_n 0 tank_load

@@ -1,5 +1,6 @@
 # Quadrature core layout
 
+import math
 import os
 
 import klayout.db as db
@@ -7,11 +8,24 @@ import klayout.db as db
 # device sizes
 BASE_CAP_UM = 7.0  # xksip to xksqn
 DRIVE_CAP_UM = 8.2  # xkcip to xkcqn
-TANK_CAP_UM = 12.6  # xkdi and xkdq, the first knob when the band is re-centred
 BIAS_RESISTOR = ("0.5u", "3.6u")  # xrsip to xrcqn
 DRIVE_RESISTOR = ("0.5u", "2u")  # xrkip to xrkqn
-VARACTOR_FINGERS = 64  # 1 um each, drawn as two rows about one shared gate strip to halve the tank wiring
-VARACTOR_LENGTH = "0.5u"
+
+# tuning network, slices 1 to 4 and bits 0 to 3 from the core upward
+SLICE_CAP_UM = (18.0, 15.5, 15.5, 18.0)  # xcc1ip to xcc4qn
+SLICE_COPIES = (20, 15, 15, 20)  # m of xvs1ip to xvs4qn
+SLICE_MOS = {"w": "4u", "l": "0.18u", "ng": "4"}
+SLICE_RESISTOR = {"w": "0.5u", "l": "20u"}  # xrg1ip to xrg4qn
+BANK_CAP_UM = ((3.5, 3.5), (3.5, 7.0), (7.0, 7.0), (7.0, 14.0))  # w and l of xbc0ip to xbc3qn
+BANK_COPIES = (1, 2, 4, 8)  # m of xbs0i to xbs3q
+BANK_SWITCH = {"w": "16u", "l": "0.13u", "ng": "8"}
+PULL_DOWN = {"w": "0.5u", "l": "40u"}  # xbr0ip to xbr3qn
+BAND_RESISTOR = ({"w": "0.5u", "l": "10u"}, {"w": "1u", "l": "10u"}, {"w": "2u", "l": "10u"}, {"w": "4u", "l": "10u"})
+BAND_CAP_UM = ((6.0, 6.0), (6.0, 12.0), (12.0, 12.0), (12.0, 24.0))  # w and l of xbgc0 to xbgc3
+
+# tail straps, all sized like the tail DAC's own for the switching tail at full scale in the fast corner
+TAIL_MA = 4.5
+MA_PER_UM = 1.0
 
 # HBT grid, at the pitch where neighbouring npn13G2 cells share their substrate rings
 PITCH = 5.8
@@ -23,7 +37,7 @@ COUPLING_COLUMNS = (5, 6, 7, 8)
 CENTROID = ("pnnp", "nppn")
 
 # HBT tracks on Metal3, from the centre of row 0
-EMITTER = ((-0.45, 0.45), (ROW - 0.45, ROW + 0.45))
+EMITTER = ((-0.6, 0.6), (ROW - 0.6, ROW + 0.6))
 COLLECTOR = {"n": (1.85, 2.65), "p": (4.01, 4.81)}
 BASE = {"p": ((-2.2, -1.6), (ROW + 1.6, ROW + 2.2)), "n": ((-3.2, -2.6), (ROW + 2.6, ROW + 3.2))}
 RING_Y = ((-3.13, -2.63), (3.08, 3.58), (ROW + 2.63, ROW + 3.13))
@@ -31,7 +45,6 @@ RING_Y = ((-3.13, -2.63), (3.08, 3.58), (ROW + 2.63, ROW + 3.13))
 # tank spines on TopMetal2, core I; core Q is the mirror image
 SPINE_X = {"n": -33.35, "p": -25.35}
 SPINE_BOTTOM = 1.25
-SPINE_TOP = 68.5
 PIN_LENGTH = 2.0
 
 # coupling channel on TopMetal1 between the lower and upper drive capacitors
@@ -39,24 +52,39 @@ TRACK_PITCH = 3.95
 LOWEST_TRACK_Y = 26.0
 CHANNEL_CLEARANCE = 1.4  # MIM edge to track, which keeps the top plates 1.64 um from the tracks
 DRIVE_CAP_X = 6.3  # leaves room for a vss shield between the drive capacitors of I and Q
-# Run the top plate of xkdi level with the middle shield, so that it lies as far from the
-# channel tracks of I as its mirror image lies from those of Q.
-TANK_BRANCH_Y = LOWEST_TRACK_Y + 3 * TRACK_PITCH
 
 # capacitor anchors in core I, as right edges and bottoms of the MIM
 BASE_CAP_RIGHT = (-38.0, -46.0)  # xksin, xksip
 BASE_CAP_Y = 11.4
-TANK_CAP_RIGHT = -39.0
-TANK_CAP_Y = 29.2
 
 # other rows
 RESISTOR_Y = -8.3
 DRIVE_RESISTOR_Y = 11.3
-VARACTOR_GATE_Y = 64.0
-VARACTOR_INNER_X = -3.1
-VARACTOR_GAP = 0.6
 BOTTOM = -10.6
 VSS_STRAP_X = (-57.2, -56.6)
+
+# Tuning network of core I, in a frame whose x runs from the middle of the two spines toward
+# the p spine; the n half is its mirror image, so that both tank nodes see the same wiring.
+TUNE_X = (SPINE_X["n"] + SPINE_X["p"]) / 2
+SPINE_OFFSET = SPINE_X["p"] - TUNE_X
+BUS_Y = 61.8  # vss, taps and vtune run across the cell above the HBT core
+ROW_GAP = 0.8
+SLICE_X = 1.3  # inner edge of the varactor copies, beside the substrate tie on the centre line
+SLICE_COLUMNS = 2
+COPY_GAP = 0.5
+PAIR_PITCH = 3.8
+COMB = 0.6
+GATE_BUS = (7.3, 8.3)
+SLICE_CAP_X = 9.0
+SLICE_RESISTOR_X = (15.2, 16.6)  # alternate rows, so that each slice resistor can overhang the row below
+TAP_X = (18.3, 18.9, 19.5, 20.1)
+SWITCH_GAP = 2.6
+BAND_GATE_X = (-0.9, -0.3, 0.3, 0.9)  # gb0 to gb3 in the gap between the switch columns
+SWITCH_NODE_X = (6.1, 6.9)
+BANK_CAP_X = 7.5
+PULL_DOWN_X = (9.0, 10.35, 11.7, 13.05)
+BAND_LINE_PITCH = 0.6
+BAND_ORDER = (3, 0, 2, 1)  # gate RC of each bit from left to right above the banks
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
@@ -68,6 +96,7 @@ LAYERS = {
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 CUTS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
 CUT_SIZE = {"Via1": 0.19, "Via2": 0.19, "Via3": 0.19, "Via4": 0.19, "TopVia1": 0.42, "TopVia2": 0.9}
+ARRAY_SPACE = {"Via1": 0.29, "Via2": 0.29, "Via3": 0.29, "Via4": 0.29}
 CUT_SPACE = {"Via1": 0.22, "Via2": 0.22, "Via3": 0.22, "Via4": 0.22, "TopVia1": 0.42, "TopVia2": 1.06}
 PAD = {"Metal1": 0.5, "Metal2": 0.5, "Metal3": 0.5, "Metal4": 0.5, "Metal5": 0.7, "TopMetal1": 2.0, "TopMetal2": 2.0}
 
@@ -95,8 +124,8 @@ def square(layer, x, y, size, side=CORE_I):
     rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, side)
 
 
-def cut_grid(cut, x, y, columns, rows, side=CORE_I):
-    pitch = CUT_SIZE[cut] + CUT_SPACE[cut]
+def cut_grid(cut, x, y, columns, rows, side=CORE_I, space=None):
+    pitch = CUT_SIZE[cut] + (CUT_SPACE[cut] if space is None else space)
     for column in range(columns):
         for row in range(rows):
             square(cut, x + (column - (columns - 1) / 2) * pitch, y + (row - (rows - 1) / 2) * pitch,
@@ -109,6 +138,15 @@ def cut_line(layer, start, end, fixed, size, pitch, vertical=False, side=CORE_I)
     for number in range(count):
         along = first + number * pitch
         square(layer, fixed if vertical else along, along if vertical else fixed, size, side)
+
+
+def via_fill(cut, x1, y1, x2, y2, side=CORE_I):
+    """As many cuts as fit in a box, 0.05 um inside its edges, at the spacing of large arrays."""
+    space = ARRAY_SPACE.get(cut, CUT_SPACE[cut])
+    pitch = CUT_SIZE[cut] + space
+    columns = int((x2 - x1 - 0.1 - CUT_SIZE[cut]) / pitch + 1e-6) + 1
+    rows = int((y2 - y1 - 0.1 - CUT_SIZE[cut]) / pitch + 1e-6) + 1
+    cut_grid(cut, (x1 + x2) / 2, (y1 + y2) / 2, columns, rows, side, space)
 
 
 def stack(x, y, lowest, highest, side=CORE_I, double=False):
@@ -139,6 +177,10 @@ def pcell(name, **parameters):
     return cell
 
 
+def um(text):
+    return float(text.rstrip("u"))
+
+
 def column_x(column):
     return INNER_COLUMN_X - PITCH * (8 - column)
 
@@ -163,29 +205,46 @@ npn = layout.create_cell("npn13G2")
 npn.copy_tree(kit.cell("npn13G2"))
 base_cap = pcell("cmim", w=f"{BASE_CAP_UM}u", l=f"{BASE_CAP_UM}u")
 drive_cap = pcell("cmim", w=f"{DRIVE_CAP_UM}u", l=f"{DRIVE_CAP_UM}u")
-tank_cap = pcell("cmim", w=f"{TANK_CAP_UM}u", l=f"{TANK_CAP_UM}u")
 bias_resistor = pcell("rppd", w=BIAS_RESISTOR[0], l=BIAS_RESISTOR[1])
 drive_resistor = pcell("rppd", w=DRIVE_RESISTOR[0], l=DRIVE_RESISTOR[1])
-row_fingers = VARACTOR_FINGERS // 2
-varactor = pcell("nmos", w=f"{row_fingers}u", l=VARACTOR_LENGTH, ng=str(row_fingers))
-varactor_width = varactor.dbbox().width()
-finger_pitch = (varactor_width - 0.3) / row_fingers
-varactor_x = {"p": VARACTOR_INNER_X - varactor_width}
-varactor_x["n"] = varactor_x["p"] - VARACTOR_GAP - varactor_width
-bias_length = float(BIAS_RESISTOR[1].rstrip("u"))
-drive_length = float(DRIVE_RESISTOR[1].rstrip("u"))
+slice_caps = [pcell("cmim", w=f"{size}u", l=f"{size}u") for size in SLICE_CAP_UM]
+slice_mos = pcell("nmos", **SLICE_MOS)
+slice_resistor = pcell("rppd", **SLICE_RESISTOR)
+bank_caps = [pcell("cmim", w=f"{width}u", l=f"{length}u") for width, length in BANK_CAP_UM]
+switch = pcell("nmos", **BANK_SWITCH)
+pull_down = pcell("rhigh", **PULL_DOWN)
+band_resistors = [pcell("rppd", **size) for size in BAND_RESISTOR]
+band_caps = [pcell("cmim", w=f"{width}u", l=f"{length}u") for width, length in BAND_CAP_UM]
+bias_length = um(BIAS_RESISTOR[1])
+drive_length = um(DRIVE_RESISTOR[1])
 base_cap_y = (BASE_CAP_Y, BASE_CAP_Y + BASE_CAP_UM + 2.0)
 
+
+def mos_shape(parameters):
+    """Finger count, finger width, gate length, finger pitch and cell width of one kit nmos."""
+    fingers = int(parameters["ng"])
+    length = um(parameters["l"])
+    pitch = length + 0.38
+    return fingers, um(parameters["w"]) / fingers, length, pitch, fingers * pitch + 0.3
+
+
+SLICE_SHAPE = mos_shape(SLICE_MOS)
+SWITCH_SHAPE = mos_shape(BANK_SWITCH)
+COPY_PITCH = SLICE_SHAPE[4] + COPY_GAP
+TAIL_STRAP = math.ceil(TAIL_MA / MA_PER_UM * 10 - 1e-6) / 10
+
 # check that re-sized devices still meet their wiring
-if VARACTOR_FINGERS % 2:
-    raise SystemExit("quad_core: the varactor needs an even finger count for its two rows")
-for polarity, x0 in varactor_x.items():
-    if not x0 + 1.0 < SPINE_X[polarity] < x0 + varactor_width - 1.0:
-        raise SystemExit(f"quad_core: the {polarity} spine misses its varactor; move SPINE_X or VARACTOR_INNER_X")
-if not TANK_CAP_Y + 1.0 < TANK_BRANCH_Y < TANK_CAP_Y + TANK_CAP_UM - 1.0:
-    raise SystemExit("quad_core: TANK_CAP_UM is too small to reach its branch to the p spine")
-if TANK_CAP_Y - 0.6 < base_cap_y[1] + BASE_CAP_UM + 0.8 or LOWEST_TRACK_Y - 2.4 - DRIVE_CAP_UM < DRIVE_RESISTOR_Y + drive_length + 1.2:
+if LOWEST_TRACK_Y - 2.4 - DRIVE_CAP_UM < DRIVE_RESISTOR_Y + drive_length + 1.2:
     raise SystemExit("quad_core: the capacitors no longer fit their rows")
+if SLICE_X + (SLICE_COLUMNS - 1) * COPY_PITCH + SLICE_SHAPE[4] > GATE_BUS[0] - 0.4:
+    raise SystemExit("quad_core: the varactor copies reach the gate bus; move GATE_BUS and SLICE_CAP_X")
+if SWITCH_GAP / 2 + SWITCH_SHAPE[4] > SWITCH_NODE_X[0] - 0.4:
+    raise SystemExit("quad_core: the band switches reach the switch node bus; move SWITCH_NODE_X and BANK_CAP_X")
+if max(SLICE_CAP_X + size for size in SLICE_CAP_UM) - 0.18 > -TUNE_X - 0.82 - 1.64:
+    raise SystemExit("quad_core: the slice capacitors reach the shield on the centre line")
+for bit, (width, length) in enumerate(BANK_CAP_UM):
+    if not BANK_CAP_X + 0.5 < PULL_DOWN_X[bit] < BANK_CAP_X + width - 0.5:
+        raise SystemExit(f"quad_core: the pull-down of bit {bit} misses its capacitor; move PULL_DOWN_X")
 
 
 def hbt(x, row, collector, base, side):
@@ -266,11 +325,11 @@ def substrate_rings(side):
         square("Via1", middle(VSS_STRAP_X), middle(span), 0.19, side)
 
 
-def strap(x, width, low, high, crossings, side, cuts=1):
+def strap(x, width, low, high, crossings, side):
     """Vertical Metal4 strap with Via3 onto the Metal3 tracks that it joins."""
     rect("Metal4", x - width / 2, low, x + width / 2, high, side)
     for span in crossings:
-        cut_grid("Via3", x, middle(span), cuts, cuts, side)
+        square("Via3", x, middle(span), 0.19, side)
 
 
 def resistor(cell, x, y, length, side):
@@ -283,9 +342,14 @@ def bias_and_straps(side):
     sw_p, sw_emitter, sw_n = (column_x(column) + 2.9 for column in (0, 1, 2))
     cpl_p, cpl_emitter, cpl_n = (column_x(column) + 2.9 for column in (5, 6, 7))
 
-    # emitter straps, down to the tail pins
+    # emitter straps, down to the tail pins, on Metal4 with Metal5 above
     for x in (sw_emitter, cpl_emitter):
-        strap(x, 1.0, BOTTOM, EMITTER[1][1], EMITTER, side, cuts=2)
+        left, right = x - TAIL_STRAP / 2, x + TAIL_STRAP / 2
+        rect("Metal4", left, BOTTOM, right, EMITTER[1][1], side)
+        rect("Metal5", left, BOTTOM, right, EMITTER[1][1], side)
+        for span in EMITTER:
+            via_fill("Via3", left, span[0], right, span[1], side)
+        via_fill("Via4", left, BOTTOM, right, EMITTER[1][1], side)
 
     # bias resistors below the HBT rows
     for x in (sw_p, sw_n, cpl_p, cpl_n):
@@ -311,14 +375,6 @@ def capacitors(side, cpl_p, cpl_n, rk_bottom, rk_top):
         place(base_cap, right - BASE_CAP_UM, y, side=side)
         square("Via4", strap_x, y - 0.3, 0.19, side)
         rect("TopMetal1", right - 0.6, branch_y(y) - 1.0, spine_x + 1.0, branch_y(y) + 1.0, side)
-
-    # differential tank capacitor, bottom plate down to the n branch
-    place(tank_cap, TANK_CAP_RIGHT - TANK_CAP_UM, TANK_CAP_Y, side=side)
-    rect("TopMetal1", TANK_CAP_RIGHT - 0.6, TANK_BRANCH_Y - 1.0, spine_p + 1.0, TANK_BRANCH_Y + 1.0, side)
-    n_branch = branch_y(base_cap_y[1])
-    rect("Metal5", TANK_CAP_RIGHT - 5.5, n_branch - 0.6, TANK_CAP_RIGHT - 0.5, TANK_CAP_Y - 0.4, side)
-    for x in (TANK_CAP_RIGHT - 4.5, TANK_CAP_RIGHT - 1.5):
-        square("TopVia1", x, n_branch, 0.42, side)
 
     # drive resistors and capacitors beside the channel
     lower_y, upper_y = lower_drive_cap_y(), upper_drive_cap_y()
@@ -348,55 +404,266 @@ def upper_drive_cap_y():
     return track_y(6) + 1.0 + CHANNEL_CLEARANCE
 
 
-def varactors(side):
-    """Each varactor is two rows of fingers whose gates meet in one contacted strip."""
-    y = VARACTOR_GATE_Y
-    for polarity, x0 in varactor_x.items():
-        place(varactor, x0, y + 0.34, side=side)
-        place(varactor, x0, y - 0.34, flip=True, side=side)
+def slice_pairs(number):
+    return math.ceil(SLICE_COPIES[number] / (2 * SLICE_COLUMNS))
 
-        # gate strip between the rows
-        start = x0 + 0.34
-        for finger in range(row_fingers):
-            x = start + finger * finger_pitch
-            rect("GatPoly", x, y - 0.16, x + 0.5, y + 0.16, side)
-            square("Cont", x + 0.25, y, 0.16, side)
-        end = start + finger_pitch * (row_fingers - 1) + 0.5
-        rect("Metal1", start, y - 0.13, end, y + 0.13, side)
 
-        # source and drain combs to vtune
-        first = x0 + 0.15
-        for comb in ((y + 1.34, y + 1.74), (y - 1.74, y - 1.34)):
-            rect("Metal1", first - 0.2, comb[0], first + finger_pitch * row_fingers + 0.2, comb[1], side)
-            rect("Metal2", first - 0.2, comb[0], VARACTOR_INNER_X + 0.3, comb[1], side)
-            for stripe in range(row_fingers + 1):
-                square("Via1", first + stripe * finger_pitch, middle(comb), 0.19, side)
+def slice_height(number):
+    return max(SLICE_CAP_UM[number] + 1.2, slice_pairs(number) * PAIR_PITCH - 0.2)
 
-        # gate strip to its spine
-        x = SPINE_X[polarity]
-        for offset in (-0.41, 0.0, 0.41):
-            square("Via1", x + offset, y, 0.19, side)
-        rect("Metal2", x - 0.65, y - 0.25, x + 0.65, y + 0.25, side)
-        stack(x, y, "Metal2", "TopMetal2", side, double=True)
 
-    # substrate tie below the varactors
-    tie = y - 2.3
-    left, right = varactor_x["n"], VARACTOR_INNER_X
-    rect("Activ", left, tie - 0.18, right, tie + 0.18, side)
-    rect("pSD", left - 0.03, tie - 0.21, right + 0.03, tie + 0.21, side)
-    cut_line("Cont", left + 0.1, right - 0.1, tie, 0.16, 0.4, side=side)
-    rect("Metal1", min(VSS_STRAP_X[0], left + 0.05), tie - 0.15, right - 0.05, tie + 0.15, side)
-    square("Via1", middle(VSS_STRAP_X), tie, 0.19, side)
-    return tie
+def switch_rows(bit):
+    return math.ceil(BANK_COPIES[bit] / 2)
+
+
+def switch_height(bit):
+    rows = switch_rows(bit)
+    return 6.8 * (rows // 2) + (3.9 if rows % 2 else 0.5)
+
+
+def bank_height(bit):
+    return max(BANK_CAP_UM[bit][1] + 1.2, switch_height(bit))
+
+
+def pull_down_bottom(bit):
+    """Height of the vss end of a pull-down, which runs down under the slices from its bank row."""
+    return bank_y[bit] + bank_height(bit) / 2 - um(PULL_DOWN["l"]) - 0.56
+
+
+# stack the slices from the core upward, then the bank rows from bit 3
+slice_y = [BUS_Y + 3.8]
+for number in range(1, len(SLICE_CAP_UM)):
+    slice_y.append(slice_y[-1] + slice_height(number - 1) + ROW_GAP)
+slice_top = slice_y[-1] + slice_height(len(SLICE_CAP_UM) - 1)
+bank_bottom = slice_top + 1.4
+bank_y = {}
+level = bank_bottom
+for bit in reversed(range(len(BANK_COPIES))):
+    bank_y[bit] = level
+    level += bank_height(bit) + ROW_GAP
+bank_top = level - ROW_GAP
+band_line_y = [bank_top + 1.4 + BAND_LINE_PITCH * bit for bit in range(len(BANK_COPIES))]
+bus_tap_y = [BUS_Y + 0.15 + 0.6 * number for number in range(len(TAP_X))]
+bus_vtune_y = BUS_Y + 2.7
+vss_reach = {"p": -TUNE_X, "n": TUNE_X - middle(VSS_STRAP_X)}
+
+
+def tuning_frame(side, polarity):
+    """From the tuning frame of one tank node of a core to the cell."""
+    mirror = db.DTrans.M90 if polarity == "n" else db.DTrans.R0
+    return side * db.DTrans(mirror, db.DVector(TUNE_X, 0))
+
+
+def gate_strap(x0, y, shape, reach, side):
+    """Contacted poly strap across the gate ends of one MOS copy, with Metal1 out to reach."""
+    fingers, _, length, pitch, _ = shape
+    first = x0 + 0.34
+    last = first + (fingers - 1) * pitch + length
+    rect("GatPoly", first - 0.1, y - 0.16, last + 0.1, y + 0.16, side)
+    for finger in range(fingers):
+        square("Cont", first + finger * pitch + length / 2, y, 0.16, side)
+    rect("Metal1", min(first + length / 2 - 0.14, reach), y - 0.13, max(last - length / 2 + 0.14, reach), y + 0.13, side)
+
+
+def slice_resistor_ends(number):
+    """Heights of the gate and tap ends of a slice resistor, the lowest row's turned up."""
+    length = um(SLICE_RESISTOR["l"])
+    size = SLICE_CAP_UM[number]
+    cap_y = slice_y[number] + (slice_height(number) - size) / 2
+    if number == 0:
+        gate = cap_y + 0.3
+        return gate, gate + length + 0.56
+    gate = cap_y + size - 0.3
+    return gate, gate - length - 0.56
+
+
+def slice_row(number, side):
+    """One slice on both tank nodes of a core, its copies beside its coupling capacitor."""
+    _, finger_width, _, _, width = SLICE_SHAPE
+    y = slice_y[number]
+    size = SLICE_CAP_UM[number]
+    pairs = slice_pairs(number)
+    block = pairs * PAIR_PITCH - 0.2
+    block_y = y + (slice_height(number) - block) / 2
+    cap_y = y + (slice_height(number) - size) / 2
+    cap_middle = cap_y + size / 2
+    gate_x = middle(GATE_BUS)
+    outer = SLICE_X + (SLICE_COLUMNS - 1) * COPY_PITCH + width
+    resistor_x = SLICE_RESISTOR_X[number % 2]
+    gate_y, tap_y = slice_resistor_ends(number)
+    resistor_y = min(gate_y, tap_y) + 0.28
+    for polarity in "pn":
+        local = tuning_frame(side, polarity)
+
+        # place the copies in pairs of rows about a vtune comb, each with its own gate strap
+        copy = 0
+        for pair in range(pairs):
+            bottom = block_y + pair * PAIR_PITCH + 0.5
+            top = bottom + 2 * finger_width + COMB
+            for row, (origin, strap_y) in enumerate(((bottom, bottom - 0.34), (top, top + 0.34))):
+                for column in range(SLICE_COLUMNS):
+                    if copy < SLICE_COPIES[number]:
+                        x = SLICE_X + column * COPY_PITCH
+                        place(slice_mos, x, origin, flip=row == 1, side=local)
+                        gate_strap(x, strap_y, SLICE_SHAPE, gate_x + 0.3, local)
+                        copy += 1
+                square("Via1", gate_x, strap_y, 0.19, local)
+            comb = (bottom + finger_width, bottom + finger_width + COMB)
+            rect("Metal1", SLICE_X + 0.07, comb[0], outer - 0.07, comb[1], local)
+            cut_line("Via1", SLICE_X + 0.1, outer - 0.1, middle(comb), 0.19, 0.41, side=local)
+            rect("Metal2", 0, comb[0], outer - 0.07, comb[1], local)
+            if polarity == "p":
+                cut_grid("Via2", 0, middle(comb), 2, 1, local)
+
+        # join the gate bus to the bottom plate
+        for metal in ("Metal2", "Metal3", "Metal4"):
+            rect(metal, GATE_BUS[0], block_y, GATE_BUS[1], block_y + block, local)
+        via_fill("Via2", GATE_BUS[0], block_y, GATE_BUS[1], block_y + block, local)
+        via_fill("Via3", GATE_BUS[0], block_y, GATE_BUS[1], block_y + block, local)
+        rect("Metal5", GATE_BUS[0], cap_y - 0.6, SLICE_CAP_X + 1.0, cap_y + size + 0.6, local)
+        via_fill("Via4", GATE_BUS[0], max(block_y, cap_y - 0.6), GATE_BUS[1], min(block_y + block, cap_y + size + 0.6), local)
+
+        # branch the top plate to the spine
+        place(slice_caps[number], SLICE_CAP_X, cap_y, side=local)
+        rect("TopMetal1", SPINE_OFFSET - 1.0, cap_middle - 1.0, SLICE_CAP_X + 1.5, cap_middle + 1.0, local)
+        square("TopVia2", SPINE_OFFSET, cap_middle, 0.9, local)
+
+        # run the gate resistor under the capacitor to its tap line
+        place(slice_resistor, resistor_x - um(SLICE_RESISTOR["w"]) / 2, resistor_y, side=local)
+        stack(resistor_x, gate_y, "Metal1", "Metal5", local)
+        square("Via1", resistor_x, tap_y, 0.19, local)
+        rect("Metal2", resistor_x - 0.25, tap_y - 0.15, TAP_X[number] + 0.15, tap_y + 0.15, local)
+        square("Via2", TAP_X[number], tap_y, 0.19, local)
+
+
+def bank_row(bit, side):
+    """One band bit of a core: its switch copies between the two switch nodes, and a capacitor to each tank node."""
+    fingers, finger_width, _, pitch, width = SWITCH_SHAPE
+    y = bank_y[bit]
+    cap_width, cap_length = BANK_CAP_UM[bit]
+    block_y = y + (bank_height(bit) - switch_height(bit)) / 2
+    cap_y = y + (bank_height(bit) - cap_length) / 2
+    cap_middle = cap_y + cap_length / 2
+    gate_x = BAND_GATE_X[bit]
+    local = tuning_frame(side, "p")
+
+    # Place the switch copies in two columns about the gate lines, even stripes to s_n and odd to
+    # s_p. Strap each stripe on Metal2 only over the half of its finger nearer its own comb. Full
+    # straps ran the two switch nodes side by side and added about 25 fF to bit 3's off capacitance.
+    copy = 0
+    lowest_strap = None
+    for row in range(switch_rows(bit)):
+        flipped = row % 2 == 1
+        bottom = block_y + 1.3 + 6.8 * (row // 2) + (2.7 if flipped else 0.0)
+        if flipped:
+            strap_y = bottom + finger_width + 0.34
+            combs = ((bottom + finger_width + 0.8, bottom + finger_width + 1.3), (bottom - 0.6, bottom - 0.1))
+        else:
+            strap_y = bottom - 0.34
+            combs = ((bottom - 1.3, bottom - 0.8), (bottom + finger_width + 0.1, bottom + finger_width + 0.6))
+        lowest_strap = strap_y if lowest_strap is None else min(lowest_strap, strap_y)
+        stripes = ([], [])
+        for x0 in (-SWITCH_GAP / 2 - width, SWITCH_GAP / 2):
+            if copy == BANK_COPIES[bit]:
+                continue
+            place(switch, x0, bottom + finger_width if flipped else bottom, flip=flipped, side=local)
+            gate_strap(x0, strap_y, SWITCH_SHAPE, gate_x + (0.15 if x0 < 0 else -0.15), local)
+            for stripe in range(fingers + 1):
+                x = x0 + 0.15 + stripe * pitch
+                comb = combs[stripe % 2]
+                stripes[stripe % 2].append(x)
+                if comb[0] < bottom:
+                    near = (bottom, bottom + finger_width / 2 - 0.1)
+                else:
+                    near = (bottom + finger_width / 2 + 0.1, bottom + finger_width)
+                rect("Metal1", x - 0.105, near[0], x + 0.105, near[1], local)
+                cut_line("Via1", near[0] + 0.05, near[1] - 0.05, x, 0.19, 0.41, vertical=True, side=local)
+                rect("Metal2", x - 0.13, min(near[0], comb[0]), x + 0.13, max(near[1], comb[1]), local)
+                square("Via2", x, middle(comb), 0.19, local)
+            copy += 1
+        square("Via1", gate_x, strap_y, 0.19, local)
+        rect("Metal3", -SWITCH_NODE_X[1], combs[0][0], max(stripes[0]) + 0.2, combs[0][1], local)
+        rect("Metal3", min(stripes[1]) - 0.2, combs[1][0], SWITCH_NODE_X[1], combs[1][1], local)
+
+    # lift the gate line to its band line
+    rect("Metal2", gate_x - 0.15, lowest_strap - 0.2, gate_x + 0.15, band_line_y[bit] + 0.15, local)
+    for cut in ("Via2", "Via3"):
+        square(cut, gate_x, band_line_y[bit], 0.19, local)
+    rect("Metal3", gate_x - 0.15, band_line_y[bit] - 0.25, gate_x + 0.15, band_line_y[bit] + 0.25, local)
+
+    for polarity in "pn":
+        local = tuning_frame(side, polarity)
+
+        # join the switch node to the bottom plate
+        low, high = block_y, block_y + switch_height(bit)
+        rect("Metal3", SWITCH_NODE_X[0], low, SWITCH_NODE_X[1], high, local)
+        rect("Metal4", SWITCH_NODE_X[0], low, SWITCH_NODE_X[1], high, local)
+        via_fill("Via3", SWITCH_NODE_X[0], low, SWITCH_NODE_X[1], high, local)
+        rect("Metal5", SWITCH_NODE_X[0], cap_y - 0.6, BANK_CAP_X + 1.0, cap_y + cap_length + 0.6, local)
+        via_fill("Via4", SWITCH_NODE_X[0], max(low, cap_y - 0.6), SWITCH_NODE_X[1], min(high, cap_y + cap_length + 0.6), local)
+
+        # branch the top plate to the spine
+        place(bank_caps[bit], BANK_CAP_X, cap_y, side=local)
+        rect("TopMetal1", SPINE_OFFSET - 1.0, cap_middle - 1.0, BANK_CAP_X + 1.2, cap_middle + 1.0, local)
+        square("TopVia2", SPINE_OFFSET, cap_middle, 0.9, local)
+
+        # run the pull-down under the capacitors, vss end out to the strap
+        x = PULL_DOWN_X[bit]
+        bottom = pull_down_bottom(bit)
+        place(pull_down, x - um(PULL_DOWN["w"]) / 2, bottom + 0.28, side=local)
+        stack(x, cap_middle, "Metal1", "Metal5", local)
+        rect("Metal1", x - 0.23, bottom - 0.2, vss_reach[polarity] + 0.3, bottom + 0.2, local)
+        if polarity == "n":
+            square("Via1", vss_reach[polarity], bottom, 0.19, local)
+
+
+# check that each pull-down ends above the buses and clear of the slice resistors' contacts
+resistor_ends = [end for number in range(len(SLICE_CAP_UM)) for end in slice_resistor_ends(number)]
+for bit in range(len(BANK_COPIES)):
+    if pull_down_bottom(bit) < slice_y[0] or min(abs(pull_down_bottom(bit) - end) for end in resistor_ends) < 0.8:
+        raise SystemExit(f"quad_core: the pull-down of bit {bit} ends on a slice resistor or a bus; move PULL_DOWN_X or the rows")
+
+
+def tuning(side):
+    """Varactor slices and band bank of a core, with the vss, vtune and tap wiring of its centre line."""
+    for number in range(len(SLICE_CAP_UM)):
+        slice_row(number, side)
+    for bit in range(len(BANK_COPIES)):
+        bank_row(bit, side)
+    local = tuning_frame(side, "p")
+
+    # tie the substrate and run vtune along the centre line
+    rect("Activ", -0.3, BUS_Y + 0.05, 0.3, slice_top, local)
+    rect("pSD", -0.33, BUS_Y + 0.02, 0.33, slice_top + 0.03, local)
+    cut_line("Cont", BUS_Y + 0.15, slice_top - 0.1, 0, 0.16, 0.4, vertical=True, side=local)
+    rect("Metal1", -0.2, BUS_Y, 0.2, bank_bottom - 0.5, local)
+    rect("Metal3", -0.5, bus_vtune_y - 0.3, 0.5, slice_top, local)
+    cut_grid("Via2", 0, bus_vtune_y, 2, 1, local)
+
+    # tie the substrate beside the switches
+    for polarity in "pn":
+        local = tuning_frame(side, polarity)
+        low = bank_bottom - 0.9
+        rect("Activ", middle(SWITCH_NODE_X) - 0.3, low, middle(SWITCH_NODE_X) + 0.3, bank_top, local)
+        rect("pSD", middle(SWITCH_NODE_X) - 0.33, low - 0.03, middle(SWITCH_NODE_X) + 0.33, bank_top + 0.03, local)
+        cut_line("Cont", low + 0.1, bank_top - 0.1, middle(SWITCH_NODE_X), 0.16, 0.4, vertical=True, side=local)
+        rect("Metal1", middle(SWITCH_NODE_X) - 0.2, low, middle(SWITCH_NODE_X) + 0.2, bank_top, local)
+        rect("Metal1", 0, low, middle(SWITCH_NODE_X), low + 0.4, local)
+
+        # drop the tap lines to the buses
+        for number, x in enumerate(TAP_X):
+            high = max(slice_resistor_ends(number))
+            rect("Metal3", x - 0.15, bus_tap_y[number] - 0.15, x + 0.15, high + 0.15, local)
+            square("Via2", x, bus_tap_y[number], 0.19, local)
 
 
 def spines(side, channel_taps):
     for polarity, x in SPINE_X.items():
-        rect("TopMetal2", x - 1.0, SPINE_BOTTOM, x + 1.0, SPINE_TOP, side)
+        rect("TopMetal2", x - 1.0, SPINE_BOTTOM, x + 1.0, bank_top, side)
         stack(x, middle(COLLECTOR[polarity]), "Metal3", "TopMetal2", side, double=True)
 
     # taps onto TopMetal1 branches and channel tracks
-    for y in (branch_y(base_cap_y[0]), TANK_BRANCH_Y, channel_taps["p"]):
+    for y in (branch_y(base_cap_y[0]), channel_taps["p"]):
         square("TopVia2", SPINE_X["p"], y, 0.9, side)
     for y in (branch_y(base_cap_y[1]), channel_taps["n"]):
         square("TopVia2", SPINE_X["n"], y, 0.9, side)
@@ -411,9 +678,10 @@ def core(side, name, channel_taps):
         rect("Metal3", column_x(0) - 0.8, span[0], column_x(8) + 0.8, span[1], side)
     substrate_rings(side)
     capacitors(side, *bias_and_straps(side))
-    tie_y = varactors(side)
+    tuning(side)
     spines(side, channel_taps)
-    rect("Metal2", VSS_STRAP_X[0], BOTTOM + 0.6, VSS_STRAP_X[1], tie_y + 0.15, side)
+    vss_top = max(pull_down_bottom(bit) for bit in range(len(BANK_COPIES))) + 0.3
+    rect("Metal2", VSS_STRAP_X[0], BOTTOM + 0.6, VSS_STRAP_X[1], vss_top, side)
 
 
 core(CORE_I, "I", {"p": track_y(1), "n": track_y(2)})
@@ -469,17 +737,85 @@ for x in (middle(VSS_STRAP_X), -middle(VSS_STRAP_X)):
     square("Via1", x, vss_y, 0.19)
 vbase_y = RESISTOR_Y - 0.28
 rect("Metal2", column_x(0) + 2.35, vbase_y - 0.25, -column_x(0) - 2.35, vbase_y + 0.25)
-rect("Metal2", VARACTOR_INNER_X - 0.3, VARACTOR_GATE_Y - 1.74, -VARACTOR_INNER_X + 0.3, VARACTOR_GATE_Y + 1.74)
+
+# run vss, the taps and vtune across the cell below the slices
+rect("Metal1", VSS_STRAP_X[0], BUS_Y, -VSS_STRAP_X[0], BUS_Y + 0.5)
+for x in (middle(VSS_STRAP_X), -middle(VSS_STRAP_X)):
+    square("Via1", x, BUS_Y + 0.25, 0.19)
+for number, x in enumerate(TAP_X):
+    rect("Metal2", TUNE_X - x - 0.15, bus_tap_y[number] - 0.15, x - TUNE_X + 0.15, bus_tap_y[number] + 0.15)
+rect("Metal2", TUNE_X - 0.5, bus_vtune_y - 0.3, 0.5 - TUNE_X, bus_vtune_y + 0.3)
+
+# Shield the slice capacitors of I and Q from each other on the centre line, on TopMetal1 joined
+# to the centre shield of the channel. The top plates of the p slices face each other there and
+# coupled the two tanks by about 1.3 fF unshielded, which moved the extracted lag by 0.2 degrees.
+rect("TopMetal1", -0.82, upper_drive_cap_y() + DRIVE_CAP_UM, 0.82, slice_top)
+cut_line("TopVia1", slice_y[0] + 0.5, slice_top - 0.5, 0, 0.42, 2.0, vertical=True)
+rect("Metal5", -0.35, slice_y[0], 0.35, slice_top)
+stack(0, slice_y[0] + 0.5, "Metal1", "Metal5")
+
+# run the band lines from the gate filters to the switches of both cores
+for bit, y in enumerate(band_line_y):
+    end = TUNE_X + BAND_GATE_X[bit]
+    rect("Metal4", end - 0.15, y - 0.15, 0.15 - end, y + 0.15)
+
+# draw the gate RC of each band bit above the banks
+print("quad_core: drawing the band gate filters")
+units = []
+cursor = 0.0
+for bit in BAND_ORDER:
+    resistor_width = um(BAND_RESISTOR[bit]["w"])
+    cap_x = cursor + resistor_width + 1.5
+    units.append((bit, cursor + 0.2, cap_x))
+    cursor = cap_x + BAND_CAP_UM[bit][0] + 1.2
+shift = -(cursor - 0.6) / 2
+band_cap_y = bank_top + 6.0
+island_y = band_cap_y - 1.7
+for bit, resistor_x, cap_x in units:
+    resistor_x += shift
+    cap_x += shift
+    width, length = BAND_CAP_UM[bit]
+    resistor_width = um(BAND_RESISTOR[bit]["w"])
+    resistor_length = um(BAND_RESISTOR[bit]["l"])
+    island_x = cap_x + width / 2
+    if abs(island_x) < 1.5:
+        raise SystemExit("quad_core: a band capacitor's top plate lands on the vss strap; change BAND_ORDER")
+
+    # drop the top plate to the band line
+    place(band_caps[bit], cap_x, band_cap_y)
+    rect("TopMetal1", island_x - 1.0, island_y - 1.0, island_x + 1.0, band_cap_y + 1.0)
+    stack(island_x, island_y, "Metal2", "TopMetal1")
+    rect("Metal3", island_x - 0.15, band_line_y[bit] - 0.15, island_x + 0.15, island_y)
+    square("Via3", island_x, band_line_y[bit], 0.19)
+
+    # run the resistor from the band pin to the top plate
+    middle_x = resistor_x + resistor_width / 2
+    place(band_resistors[bit], resistor_x, island_y + 0.28)
+    square("Via1", middle_x, island_y, 0.19)
+    rect("Metal2", middle_x - 0.25, island_y - 0.15, island_x, island_y + 0.15)
+    pin_y = island_y + resistor_length + 0.56
+    square("Via1", middle_x, pin_y, 0.19)
+    rect("Metal2", middle_x - max(0.25, resistor_width / 2), pin_y - 0.2, middle_x + max(0.25, resistor_width / 2), pin_y + 0.2)
+    label(f"band{bit}", "Metal2", middle_x, pin_y)
+
+# join the bottom plates and tie them to the vss strap
+rect("Metal5", shift + 0.2, band_cap_y - 0.6, -shift - 0.2, band_cap_y + 0.6)
+vss_stack_y = bank_top + 0.5
+stack(0, vss_stack_y, "Metal1", "Metal5")
+rect("Metal5", -0.5, vss_stack_y, 0.5, band_cap_y)
+rect("Metal1", -0.3, BUS_Y, 0.3, vss_stack_y + 0.25)
 
 # pins
 for polarity, x in SPINE_X.items():
-    label(f"i_{polarity}", "TopMetal2", x, SPINE_TOP - PIN_LENGTH / 2)
-    label(f"q_{polarity}", "TopMetal2", -x, SPINE_TOP - PIN_LENGTH / 2)
+    label(f"i_{polarity}", "TopMetal2", x, bank_top - PIN_LENGTH / 2)
+    label(f"q_{polarity}", "TopMetal2", -x, bank_top - PIN_LENGTH / 2)
 for name, column in (("sw", 1), ("cpl", 6)):
     x = column_x(column) + 2.9
     label(f"ti_{name}", "Metal4", x, BOTTOM + 0.3)
     label(f"tq_{name}", "Metal4", -x, BOTTOM + 0.3)
-label("vtune", "Metal2", 0, VARACTOR_GATE_Y)
+label("vtune", "Metal2", 0, bus_vtune_y)
+for number, y in enumerate(bus_tap_y):
+    label(f"tap{number + 1}", "Metal2", 0, y)
 label("vbase", "Metal2", 0, vbase_y)
 label("vss", "Metal1", 0, vss_y)
 
