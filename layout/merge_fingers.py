@@ -127,6 +127,12 @@ def merge(text, rf=None):
             continue
         model, length, gate, bulk, channel = item
         group = groups[item]
+
+        # Magic puts a net's whole junction on one of the devices that share it, so a device whose
+        # source and drain are one net (a varactor on vtune) may carry every other's area or none.
+        # Zero areas let the kit's model compute each device's own, as in the schematic.
+        if channel[0] == channel[1]:
+            group["sums"].update({key_name: 0.0 for key_name in SUMMED if key_name != "w"})
         rf_key = (model, length, gate.lower(), bulk.lower(), tuple(net.lower() for net in channel))
         if rf_key in rf:
             fingers, copies = rf[rf_key]

@@ -31,13 +31,13 @@ def test_parallel_fingers_merge_with_summed_sizes():
     assert dropped == 1
     terminals, parameters = merged["X0"]
     assert terminals == ["drain", "nbias", "vss", "vss", "sg13_lv_nmos"]
-    assert float(parameters["w"]) == pytest.approx(4.5e-6)
+    assert float(parameters["w"]) == pytest.approx(4.5e-6, rel=1e-6, abs=0)
     assert parameters["ng"] == "3"
 
     # The flipped finger adds its source area to the drain side
-    assert float(parameters["ad"]) == pytest.approx(1.5e-12)
-    assert float(parameters["as"]) == pytest.approx(0.9e-12)
-    assert float(parameters["pd"]) == pytest.approx(9e-6)
+    assert float(parameters["ad"]) == pytest.approx(1.5e-12, rel=1e-6, abs=0)
+    assert float(parameters["as"]) == pytest.approx(0.9e-12, rel=1e-6, abs=0)
+    assert float(parameters["pd"]) == pytest.approx(9e-6, rel=1e-6, abs=0)
 
 
 def test_other_lengths_and_devices_stay_apart():
@@ -46,7 +46,7 @@ def test_other_lengths_and_devices_stay_apart():
     assert set(merged) == {"X0", "X3", "X5", "X6", "X8"}
     assert merged["X5"][1]["l"] == "0.5u"
     assert merged["X6"][1]["ng"] == "4"
-    assert float(merged["X6"][1]["w"]) == pytest.approx(2e-6)
+    assert float(merged["X6"][1]["w"]) == pytest.approx(2e-6, rel=1e-6, abs=0)
     assert "Cw0 drain vss 3.5e-15" in text
 
 
@@ -95,14 +95,16 @@ def test_rf_devices_keep_their_instances():
     slice_line = merged["X0"][1]
     assert merged["X0"][0] == ["vtune", "gate", "vtune", "vss", "sg13_lv_nmos"]
     assert slice_line["ng"] == "4" and slice_line["m"] == "3" and slice_line["rfmode"] == "1"
-    assert float(slice_line["w"]) == pytest.approx(4e-6)
-    assert float(slice_line["ad"]) == pytest.approx(0.8e-12)
+    assert float(slice_line["w"]) == pytest.approx(4e-6, rel=1e-6, abs=0)
+
+    # Its source and drain are one net, so the kit's model computes its junctions
+    assert all(float(slice_line[key]) == 0 for key in ("ad", "as", "pd", "ps"))
 
     # The switch's flipped fingers still add up per instance, and the plain source merges as before
     switch = merged["X12"][1]
     assert switch["ng"] == "8" and switch["m"] == "2" and switch["rfmode"] == "1"
-    assert float(switch["w"]) == pytest.approx(16e-6)
-    assert float(switch["ad"]) + float(switch["as"]) == pytest.approx(8 * 0.8e-12 / 2 * 2)
+    assert float(switch["w"]) == pytest.approx(16e-6, rel=1e-6, abs=0)
+    assert float(switch["ad"]) + float(switch["as"]) == pytest.approx(8 * 0.8e-12 / 2 * 2, rel=1e-6, abs=0)
     source = merged["X28"][1]
     assert source["ng"] == "2" and "m" not in source and "rfmode" not in source
 
@@ -123,3 +125,12 @@ def test_rf_device_missing_from_the_extraction_fails():
 def test_rf_schematic_without_the_cell_fails():
     with pytest.raises(NetlistError, match="no subcircuit"):
         merge_fingers.rf_instances(RF_SCHEMATIC.read_text(), "other")
+
+
+def test_shared_junction_of_a_varactor_net_is_left_to_the_model():
+    lines = RF_CASE.read_text().replace(
+        "X0 vtune gate vtune vss sg13_lv_nmos ad=0.2p pd=2.4u as=0.2p ps=2.4u",
+        "X0 vtune gate vtune vss sg13_lv_nmos ad=0.2p pd=2.4u as=459p ps=3670u")
+    slice_line = rf_merge(extracted=lines)["X0"][1]
+    assert all(float(slice_line[key]) == 0 for key in ("ad", "as", "pd", "ps"))
+    assert float(slice_line["w"]) == pytest.approx(4e-6, rel=1e-6, abs=0)

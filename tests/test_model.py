@@ -72,8 +72,8 @@ def test_fit_residual_is_the_worst_curve_in_either_order(bumped):
 def test_large_signal_capacitance_of_a_parabola():
     # C = c0 + c2 V^2 gives c0 + c2 (bias^2 + A^2 / 4) for the fundamental
     curve = lambda v: 100e-15 + 40e-15 * v ** 2
-    assert model.large_signal_capacitance(curve, 0.5, 0.2) == pytest.approx(100e-15 + 40e-15 * (0.25 + 0.01))
-    assert model.large_signal_capacitance(lambda v: 0 * v + 300e-15, 0.6, 0.2) == pytest.approx(300e-15)
+    assert model.large_signal_capacitance(curve, 0.5, 0.2) == pytest.approx(100e-15 + 40e-15 * (0.25 + 0.01), rel=1e-6, abs=0)
+    assert model.large_signal_capacitance(lambda v: 0 * v + 300e-15, 0.6, 0.2) == pytest.approx(300e-15, rel=1e-6, abs=0)
 
 
 def test_large_signal_conductance_of_a_line():
@@ -164,8 +164,8 @@ Cw3 b
 X1 a b vss cap_cmim w=5u l=5u
 .ends core
 """
-    assert model.wiring_capacitance(netlist, "core", "a", "b") == pytest.approx(10e-15 + 7.5e-15)
-    assert model.wiring_capacitance(netlist, "core", "b", "a") == pytest.approx(10e-15 + 7.5e-15)
+    assert model.wiring_capacitance(netlist, "core", "a", "b") == pytest.approx(10e-15 + 7.5e-15, rel=1e-6, abs=0)
+    assert model.wiring_capacitance(netlist, "core", "b", "a") == pytest.approx(10e-15 + 7.5e-15, rel=1e-6, abs=0)
     with pytest.raises(ModelError, match="not found"):
         model.wiring_capacitance(netlist, "nocore", "a", "b")
     with pytest.raises(ModelError, match="not a SPICE number"):
@@ -283,7 +283,7 @@ def test_tuning_network_faults_fail_clearly():
 def test_devices_keep_values_and_drop_comments():
     found = {device["name"]: device for device in model.devices(NETWORK, "core")}
     assert found["cwire"]["nodes"] == ["ga", "vss"]
-    assert model.spice_number(found["cwire"]["parameters"]["value"]) == pytest.approx(2e-15)
+    assert model.spice_number(found["cwire"]["parameters"]["value"]) == pytest.approx(2e-15, rel=1e-6, abs=0)
     assert found["xca"]["parameters"] == {"w": "18u", "l": "18u"}
 
 
