@@ -1,7 +1,7 @@
 * quadrature core with its drawn tail DAC
-* The lumped inductor, the tank load and the bias block are not drawn, so the deck includes their schematics.
+* The lumped inductor, the tank wiring and the bias block are not drawn, so the deck includes their schematics.
 .include ../circuits/tank_inductor.sp
-.include ../circuits/tank_load.sp
+.include ../circuits/tank_wiring.sp
 .include ../circuits/quad_core.sp
 .include ../circuits/tail_dac.sp
 .include ../circuits/bias.sp
@@ -36,8 +36,8 @@ xcore i_p i_n q_p q_n vtune tap1 tap2 tap3 tap4 band0 band1 band2 band3 vbase ti
 + quad_core
 xtanki i_p i_n vdd tank_inductor
 xtankq q_p q_n vdd tank_inductor
-xloadi i_p i_n 0 tank_load
-xloadq q_p q_n 0 tank_load
+xwirei i_p i_n 0 tank_wiring
+xwireq q_p q_n 0 tank_wiring
 
 * Kick core Q a quarter period before core I, toward the unwanted Q-leading mode
 ikickq q_p q_n pwl(0 0 1.3n 0 1.31n 200u 1.32n 0)

@@ -39,17 +39,20 @@ xbase_decouple vbase vdd cap_cmim w=50u l=50u
 * varactor taps
 * A ladder of rhigh on vref sets the slices' gate biases at 0.55, 0.70, 0.85 and 1.00 times vref and
 * draws 6 uA, which keeps vref within its 150 uA at the fast corner. Each tap feeds the same slice on all
-* four tank nodes at once, so its noise moves them together and is low-passed near 100 kHz. The
-* slices' gate leakage, about 0.2 uA a tap, flows through the filter resistor, which is therefore
-* kept to 100 kohm.
+* four tank nodes at once, so its noise moves them together. A 240 kohm rhigh and 10 pF low-pass it
+* near 66 kHz: above the pole the tap's noise is the filter resistor's current into the capacitor,
+* so the larger resistor, not a larger capacitor, lowers it (the phase-noise estimate's tap term fell
+* by 2.7 dB at the fast corner from 120 kohm). The slices' gate leakage, at most about 5 nA a tap at
+* 85 C with the slices inverted, drops about 1 mV across it. The 2.4 us time constant sets the wait
+* from a valid vref to en (datasheet, port table).
 xladder4 vref ladder3 vss rhigh w=0.5u l=9.2u
 xladder3 ladder3 ladder2 vss rhigh w=0.5u l=9.2u
 xladder2 ladder2 ladder1 vss rhigh w=0.5u l=9.2u
 xladder1 ladder1 vss vss rhigh w=0.5u l=33.7u
-xfilter4 vref tap4 vss rhigh w=0.5u l=36.8u
-xfilter3 ladder3 tap3 vss rhigh w=0.5u l=36.8u
-xfilter2 ladder2 tap2 vss rhigh w=0.5u l=36.8u
-xfilter1 ladder1 tap1 vss rhigh w=0.5u l=36.8u
+xfilter4 vref tap4 vss rhigh w=0.5u l=73.6u
+xfilter3 ladder3 tap3 vss rhigh w=0.5u l=73.6u
+xfilter2 ladder2 tap2 vss rhigh w=0.5u l=73.6u
+xfilter1 ladder1 tap1 vss rhigh w=0.5u l=73.6u
 xhold4a tap4 vss cap_cmim w=57.7u l=57.7u
 xhold4b tap4 vss cap_cmim w=57.7u l=57.7u
 xhold3a tap3 vss cap_cmim w=57.7u l=57.7u

@@ -1,6 +1,6 @@
 * thuja-qvco top level
 .include tank_inductor.sp
-.include tank_load.sp
+.include tank_wiring.sp
 .include quad_core.sp
 .include bit_drivers.sp
 .include tail_dac.sp
@@ -22,8 +22,8 @@ xcore i_p i_n q_p q_n vtune tap1 tap2 tap3 tap4 band_drive0 band_drive1 band_dri
 + vbase ti_sw ti_cpl tq_sw tq_cpl vss quad_core
 xtanki i_p i_n vdd tank_inductor
 xtankq q_p q_n vdd tank_inductor
-xloadi i_p i_n vss tank_load
-xloadq q_p q_n vss tank_load
+xwirei i_p i_n vss tank_wiring
+xwireq q_p q_n vss tank_wiring
 
 * band inputs
 * sized to each bit's switch gates and filter

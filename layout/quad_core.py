@@ -2,26 +2,28 @@
 
 import math
 import os
+import sys
 
 import klayout.db as db
 
 # device sizes
 BASE_CAP_UM = 7.0  # xksip to xksqn
 DRIVE_CAP_UM = 8.2  # xkcip to xkcqn
-BIAS_RESISTOR = ("0.5u", "3.6u")  # xrsip to xrcqn
+BIAS_RESISTOR = ("0.5u", "3.6u")  # rhigh xrsip to xrcqn
 DRIVE_RESISTOR = ("0.5u", "2u")  # xrkip to xrkqn
 
 # tuning network, slices 1 to 4 and bits 0 to 3 from the core upward
-SLICE_CAP_UM = (18.0, 15.5, 15.5, 18.0)  # xcc1ip to xcc4qn
-SLICE_COPIES = (20, 15, 15, 20)  # m of xvs1ip to xvs4qn
+SLICE_CAP_UM = (15.0, 13.5, 13.5, 18.0)  # xcc1ip to xcc4qn
+SLICE_COPIES = (14, 11, 11, 22)  # m of xvs1ip to xvs4qn
 SLICE_MOS = {"w": "4u", "l": "0.18u", "ng": "4"}
 SLICE_RESISTOR = {"w": "0.5u", "l": "20u"}  # xrg1ip to xrg4qn
 BANK_CAP_UM = ((3.5, 3.5), (3.5, 7.0), (7.0, 7.0), (7.0, 14.0))  # w and l of xbc0ip to xbc3qn
 BANK_COPIES = (1, 2, 4, 8)  # m of xbs0i to xbs3q
 BANK_SWITCH = {"w": "16u", "l": "0.13u", "ng": "8"}
-PULL_DOWN = {"w": "0.5u", "l": "40u"}  # xbr0ip to xbr3qn
+PULL_DOWN = {"w": "0.5u", "l": "38u"}  # xbr0ip to xbr3qn
 BAND_RESISTOR = ({"w": "0.5u", "l": "10u"}, {"w": "1u", "l": "10u"}, {"w": "2u", "l": "10u"}, {"w": "4u", "l": "10u"})
 BAND_CAP_UM = ((6.0, 6.0), (6.0, 12.0), (12.0, 12.0), (12.0, 24.0))  # w and l of xbgc0 to xbgc3
+FIXED_CAP_UM = (3.0, 6.0)  # w and l of xfi and xfq
 
 # tail straps, all sized like the tail DAC's own for the switching tail at full scale in the fast corner
 TAIL_MA = 4.5
@@ -111,6 +113,13 @@ top = layout.create_cell("quad_core")
 index = {name: layout.layer(*number) for name, number in LAYERS.items()}
 
 
+def fail(message):
+    """Stop with a message and a failing exit code; KLayout's -r hides a SystemExit and returns 0."""
+    sys.stderr.write(message + "\n")
+    sys.stderr.flush()
+    os._exit(1)
+
+
 def snap(value):
     return round(value / 0.005) * 0.005
 
@@ -172,7 +181,7 @@ def label(name, layer, x, y):
 def pcell(name, **parameters):
     cell = layout.create_cell(name, "SG13_dev", parameters)
     if cell is None:
-        raise SystemExit(f"quad_core: the kit has no PCell {name}")
+        fail(f"quad_core: the kit has no PCell {name}")
     print(f"quad_core: PCell {name} {parameters}")
     return cell
 
@@ -205,7 +214,7 @@ npn = layout.create_cell("npn13G2")
 npn.copy_tree(kit.cell("npn13G2"))
 base_cap = pcell("cmim", w=f"{BASE_CAP_UM}u", l=f"{BASE_CAP_UM}u")
 drive_cap = pcell("cmim", w=f"{DRIVE_CAP_UM}u", l=f"{DRIVE_CAP_UM}u")
-bias_resistor = pcell("rppd", w=BIAS_RESISTOR[0], l=BIAS_RESISTOR[1])
+bias_resistor = pcell("rhigh", w=BIAS_RESISTOR[0], l=BIAS_RESISTOR[1])
 drive_resistor = pcell("rppd", w=DRIVE_RESISTOR[0], l=DRIVE_RESISTOR[1])
 slice_caps = [pcell("cmim", w=f"{size}u", l=f"{size}u") for size in SLICE_CAP_UM]
 slice_mos = pcell("nmos", **SLICE_MOS)
@@ -215,6 +224,7 @@ switch = pcell("nmos", **BANK_SWITCH)
 pull_down = pcell("rhigh", **PULL_DOWN)
 band_resistors = [pcell("rppd", **size) for size in BAND_RESISTOR]
 band_caps = [pcell("cmim", w=f"{width}u", l=f"{length}u") for width, length in BAND_CAP_UM]
+fixed_cap = pcell("cmim", w=f"{FIXED_CAP_UM[0]}u", l=f"{FIXED_CAP_UM[1]}u")
 bias_length = um(BIAS_RESISTOR[1])
 drive_length = um(DRIVE_RESISTOR[1])
 base_cap_y = (BASE_CAP_Y, BASE_CAP_Y + BASE_CAP_UM + 2.0)
@@ -235,16 +245,16 @@ TAIL_STRAP = math.ceil(TAIL_MA / MA_PER_UM * 10 - 1e-6) / 10
 
 # check that re-sized devices still meet their wiring
 if LOWEST_TRACK_Y - 2.4 - DRIVE_CAP_UM < DRIVE_RESISTOR_Y + drive_length + 1.2:
-    raise SystemExit("quad_core: the capacitors no longer fit their rows")
+    fail("quad_core: the capacitors no longer fit their rows")
 if SLICE_X + (SLICE_COLUMNS - 1) * COPY_PITCH + SLICE_SHAPE[4] > GATE_BUS[0] - 0.4:
-    raise SystemExit("quad_core: the varactor copies reach the gate bus; move GATE_BUS and SLICE_CAP_X")
+    fail("quad_core: the varactor copies reach the gate bus; move GATE_BUS and SLICE_CAP_X")
 if SWITCH_GAP / 2 + SWITCH_SHAPE[4] > SWITCH_NODE_X[0] - 0.4:
-    raise SystemExit("quad_core: the band switches reach the switch node bus; move SWITCH_NODE_X and BANK_CAP_X")
+    fail("quad_core: the band switches reach the switch node bus; move SWITCH_NODE_X and BANK_CAP_X")
 if max(SLICE_CAP_X + size for size in SLICE_CAP_UM) - 0.18 > -TUNE_X - 0.82 - 1.64:
-    raise SystemExit("quad_core: the slice capacitors reach the shield on the centre line")
+    fail("quad_core: the slice capacitors reach the shield on the centre line")
 for bit, (width, length) in enumerate(BANK_CAP_UM):
     if not BANK_CAP_X + 0.5 < PULL_DOWN_X[bit] < BANK_CAP_X + width - 0.5:
-        raise SystemExit(f"quad_core: the pull-down of bit {bit} misses its capacitor; move PULL_DOWN_X")
+        fail(f"quad_core: the pull-down of bit {bit} misses its capacitor; move PULL_DOWN_X")
 
 
 def hbt(x, row, collector, base, side):
@@ -501,6 +511,8 @@ def slice_row(number, side):
             bottom = block_y + pair * PAIR_PITCH + 0.5
             top = bottom + 2 * finger_width + COMB
             for row, (origin, strap_y) in enumerate(((bottom, bottom - 0.34), (top, top + 0.34))):
+                if copy == SLICE_COPIES[number]:
+                    continue
                 for column in range(SLICE_COLUMNS):
                     if copy < SLICE_COPIES[number]:
                         x = SLICE_X + column * COPY_PITCH
@@ -621,7 +633,7 @@ def bank_row(bit, side):
 resistor_ends = [end for number in range(len(SLICE_CAP_UM)) for end in slice_resistor_ends(number)]
 for bit in range(len(BANK_COPIES)):
     if pull_down_bottom(bit) < slice_y[0] or min(abs(pull_down_bottom(bit) - end) for end in resistor_ends) < 0.8:
-        raise SystemExit(f"quad_core: the pull-down of bit {bit} ends on a slice resistor or a bus; move PULL_DOWN_X or the rows")
+        fail(f"quad_core: the pull-down of bit {bit} ends on a slice resistor or a bus; move PULL_DOWN_X or the rows")
 
 
 def tuning(side):
@@ -639,6 +651,17 @@ def tuning(side):
     rect("Metal1", -0.2, BUS_Y, 0.2, bank_bottom - 0.5, local)
     rect("Metal3", -0.5, bus_vtune_y - 0.3, 0.5, slice_top, local)
     cut_grid("Via2", 0, bus_vtune_y, 2, 1, local)
+
+    # Put the fixed capacitor on the centre line between slices 2 and 3, top plate to the p spine
+    # and bottom plate to the n spine, clear of the slice branches on TopMetal1.
+    width, length = FIXED_CAP_UM
+    fixed_middle = (slice_y[2] - ROW_GAP / 2)
+    fixed_x = -1.0
+    place(fixed_cap, fixed_x, fixed_middle - length / 2, side=local)
+    rect("TopMetal1", fixed_x + 0.6, fixed_middle - 1.0, SPINE_OFFSET + 1.0, fixed_middle + 1.0, local)
+    square("TopVia2", SPINE_OFFSET, fixed_middle, 0.9, local)
+    rect("Metal5", -SPINE_OFFSET - 0.5, fixed_middle - 1.0, fixed_x, fixed_middle + 1.0, local)
+    stack(-SPINE_OFFSET, fixed_middle, "Metal5", "TopMetal2", local)
 
     # tie the substrate beside the switches
     for polarity in "pn":
@@ -779,7 +802,7 @@ for bit, resistor_x, cap_x in units:
     resistor_length = um(BAND_RESISTOR[bit]["l"])
     island_x = cap_x + width / 2
     if abs(island_x) < 1.5:
-        raise SystemExit("quad_core: a band capacitor's top plate lands on the vss strap; change BAND_ORDER")
+        fail("quad_core: a band capacitor's top plate lands on the vss strap; change BAND_ORDER")
 
     # drop the top plate to the band line
     place(band_caps[bit], cap_x, band_cap_y)
