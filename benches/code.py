@@ -24,7 +24,7 @@ def static_amplitude(folder, band, code):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        band, _ = band_search("code", folder)
+        band, _, _ = band_search("code", folder)
         progress("code", f"band {band}")
         held = search("code", folder, band)
         progress("code", f"held code {held}")

@@ -13,22 +13,22 @@ vrefsource vref_source 0 1.0
 rref vref_source vref 100
 
 * varactor control through 1 kohm
-vtunesource vtune_source 0 0.4
+vtunesource vtune_source 0 0.37
 rtune vtune_source vtune 1k
 
-* band 8, static levels through 50 ohm
+* band 8, the typical band, static levels through 50 ohm
 rband0 band0 0 50
 rband1 band1 0 50
 rband2 band2 0 50
 rband3 vdd band3 50
 
-* code 20, the typical held code, from 1 ns on, 50 ps edges through 50 ohm
+* code 12, the typical held code, from 1 ns on, 50 ps edges through 50 ohm
 vcode code_source 0 pwl(0 0 1n 0 1.05n {vdd})
 rcode2 code_source b2 50
-rcode4 code_source b4 50
+rcode3 code_source b3 50
 rcode0 b0 0 50
 rcode1 b1 0 50
-rcode3 b3 0 50
+rcode4 b4 0 50
 
 xbias vdd 0 vref nbias nbias_d nbias_b vbase tap1 tap2 tap3 tap4 bias
 xdac b0 b1 b2 b3 b4 nbias ti_sw ti_cpl tq_sw tq_cpl 0 tail_dac

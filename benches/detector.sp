@@ -36,10 +36,11 @@ bamplitude amplitude 0 v = v(start) + v(accumulate)
 * tank source
 * The tank's common mode carries a second harmonic that moves its single-ended peaks. Its size
 * relative to the differential amplitude and its phase against twice the carrier are fitted to the
-* tank waveform of the system bench at the trim (vtune 0.75 V, 92 to 100 ns) at each corner, told
+* tank waveform of the system bench at the trim (vtune 0.37 V, 92 to 100 ns of a 100 ns run, extracted
+* core, band 8) at each corner, told
 * apart here by the supply.
-.param cm_ratio = {vdd < 1.14 ? 0.0387 : (vdd > 1.26 ? 0.0414 : 0.0597)}
-.param cm_phase = {(vdd < 1.14 ? 112.6 : (vdd > 1.26 ? 108.1 : 125.6))*3.14159265/180}
+.param cm_ratio = {vdd < 1.14 ? 0.0722 : (vdd > 1.26 ? 0.0639 : 0.0702)}
+.param cm_phase = {(vdd < 1.14 ? 17.8 : (vdd > 1.26 ? 13.1 : 14.7))*3.14159265/180}
 btank_p tank_p 0 v = vdd + v(amplitude)*(0.5*sin(2*pi*freq*time) + cm_ratio*cos(4*pi*freq*time + cm_phase))
 btank_n tank_n 0 v = vdd + v(amplitude)*(-0.5*sin(2*pi*freq*time) + cm_ratio*cos(4*pi*freq*time + cm_phase))
 rtank_p tank_p inp 30

@@ -10,14 +10,16 @@ from pathlib import Path
 import numpy as np
 
 from qvco import measure, model
-from qvco.decks import (ANALOG, BANDS, SWEEP_POINTS, TARGET_GHZ, TRIM_V, deck, progress, project_file, simulate,
-                        tuning_sweep)
+from qvco.decks import (ANALOG, BANDS, SWEEP_POINTS, TARGET_GHZ, TRIM_V, deck, held_sweep, progress, project_file,
+                        simulate, trim)
 from qvco.model import ModelError
 
 BENCH = "model"
 
 # Control points of the tuning sweep, and the model's finer steps
 POINTS = SWEEP_POINTS
+# Control points of the transistor sweep that the model is compared with, at tt
+COMPARED_POINTS = [0.0, 0.3, 0.6, 0.9, 1.2]
 FINE_POINTS = np.round(np.arange(0.0, 1.2001, 0.02), 3)
 TRIM_AMPLITUDE = 0.4
 
@@ -46,7 +48,7 @@ MIRROR = {"i_p": "i_p", "i_n": "i_n", "q_p": "i_p", "q_n": "i_n"}
 CORE = "xdut.xcore"
 
 # Resistors whose noise the estimate depends on, each checked against 4kTR
-NOISE_CHECKS = {"rppd": "w=0.5u l=3.6u", "rhigh": "w=0.5u l=36.8u"}
+NOISE_CHECKS = {"rppd": "w=0.5u l=20u", "rhigh": "w=0.5u l=73.6u"}
 
 
 def point_name(level):
@@ -308,6 +310,11 @@ def gate_biases(folder, slices):
     return {gate: np.array(levels) for gate, levels in biases.items()}
 
 
+def trim_bias(biases, piece):
+    """A slice's gate level at the trim's control voltage, which need not be a control point."""
+    return float(np.interp(TRIM_V, POINTS, biases[piece["gate"]]))
+
+
 def slice_curves(folder, groups, biases):
     """Capacitance and loss of each group's bare MOS against gate-to-channel voltage, by finger count.
 
@@ -315,9 +322,8 @@ def slice_curves(folder, groups, biases):
     held, so that the channel level sets the bias as vtune does in the circuit.
     """
     lines, names, plan = [], [], {}
-    trim = POINTS.index(TRIM_V)
     for number, (label, pieces) in enumerate(groups.items()):
-        gate = float(np.mean([biases[piece["gate"]][trim] for piece in pieces]))
+        gate = float(np.mean([trim_bias(biases, piece) for piece in pieces]))
         counts = sorted(set(COPIES) | {copies(piece) for piece in pieces})
         template = pieces[0]["mos"]
         parameters = " ".join(f"{key}={value}" for key, value in template["parameters"].items() if key != "m")
@@ -545,12 +551,13 @@ def source_groups(densities, resistors, feeders, vtune_resistor="rtune"):
 
 
 def transistor_frequencies(folder):
-    """Band and held code from the searches at the trim, then the vtune node's level and the frequency at each point."""
-    band, held, figures = tuning_sweep(BENCH, folder)
-    levels = [value for name, value in figures if name == "vtune_v"]
-    frequencies = [value for name, value in figures if name == "f_ghz"]
-    if len(levels) != len(POINTS) or len(frequencies) != len(POINTS):
-        raise ModelError(f"the tuning sweep gave {len(frequencies)} points, expected {len(POINTS)}")
+    """Band and held code from the searches at the trim, then the vtune node's level and the frequency at each compared point."""
+    band, _, _, held = trim(BENCH, folder)
+    table, windows = held_sweep(BENCH, folder, band, held, COMPARED_POINTS)
+    levels, frequencies = [], []
+    for t0, t1 in windows:
+        levels.append(float(table["vt"][measure.window_mask(table["time"], t0, t1)].mean()))
+        frequencies.append(measure.frequency(table["time"], table["oip"] - table["oin"], t0, t1) * 1e-9)
     return band, held, levels, frequencies
 
 
@@ -743,7 +750,7 @@ def main():
             residual = max(residual, worst)
         report("varactor_fit_residual_pct", residual)
         for label, pieces in groups.items():
-            report(f"slice_{label}_bias_v", float(biases[pieces[0]["gate"]][POINTS.index(TRIM_V)]))
+            report(f"slice_{label}_bias_v", trim_bias(biases, pieces[0]))
             sizes = sorted({fingers(piece) for piece in pieces})
             for count in sizes:
                 name = label if len(sizes) == 1 else f"{label}_f{count}"
@@ -753,6 +760,13 @@ def main():
                 report(f"slice_{name}_cm1_ff", cm1 * 1e15)
                 report(f"slice_{name}_vm0_v", vm0)
                 report(f"slice_{name}_vm1_v", vm1)
+
+                # Q of the bare MOS at 10 GHz over the gate-to-channel range, and at its knee
+                voltage, capacitance = curves[label][0][count]
+                loss = curves[label][1][count][1]
+                q = 2 * np.pi * VARACTOR_HZ * capacitance / loss
+                report(f"slice_{name}_q_min", float(np.min(q)))
+                report(f"slice_{name}_q_knee", float(np.interp(vm0, voltage, q)))
 
         # Measure the coupling capacitors and gate resistors
         passive_omega, passives = passive_runs(folder, slices)
@@ -821,7 +835,8 @@ def main():
         for level in POINTS:
             own = tank.gains(level)
             gains.append({piece["gate"]: 0.5e-9 * own[piece["twin"]] for piece in slices})
-        trim_gains = gains[POINTS.index(TRIM_V)]
+        own = tank.gains(TRIM_V)
+        trim_gains = {piece["gate"]: 0.5e-9 * own[piece["twin"]] for piece in slices}
         for label, pieces in groups.items():
             report(f"slice_{label}_gain_ghz_per_v", sum(trim_gains[piece["gate"]] for piece in pieces))
         report("gain_model_ghz_per_v", sum(trim_gains.values()))
@@ -880,7 +895,7 @@ def main():
         compared = []
         if transistor is not None:
             report("held_code", transistor["held"])
-            for point, level, frequency in zip(POINTS, transistor["levels"], transistor["measured"]):
+            for point, level, frequency in zip(COMPARED_POINTS, transistor["levels"], transistor["measured"]):
                 report(f"vtune_transistor_{point_name(point)}_v", level)
                 report(f"f_transistor_{point_name(point)}_ghz", frequency)
             compared = list(zip(transistor["levels"], transistor["measured"]))

@@ -8,7 +8,7 @@
 .include sources.inc
 
 * varactor control through 1 kohm
-vtunesource vtune_source 0 0.4
+vtunesource vtune_source 0 0.37
 rtune vtune_source vtune 1k
 
 xdut vdd 0 vref vtune band0 band1 band2 band3 clk en code0 code1 code2 code3 code4 clk_buf en_buf cmp

@@ -4,17 +4,17 @@
 .param t_enable=5.7n t_supply=0 t_noise=0 band=8
 .include sources.inc
 
-* varactor control at the trim's 0.4 V through 1 kohm
-vtunesource vtune_source 0 0.4
+* varactor control at the trim's 0.37 V through 1 kohm
+vtunesource vtune_source 0 0.37
 rtune vtune_source vtune 1k
 
-* Code 16, the typical held code, straight onto the DAC bits from enable on
+* Code 12, the typical held code, straight onto the DAC bits from enable on
 vbiton bit_on 0 pwl(0 0 {t_enable} 0 {t_enable+50p} {vdd})
 vbit0 b0 0 0
 vbit1 b1 0 0
-vbit2 b2 0 0
-vbit3 b3 0 0
-vbit4 b4 bit_on 0
+vbit2 b2 bit_on 0
+vbit3 b3 bit_on 0
+vbit4 b4 0 0
 
 xdut vdd 0 vref vtune band0 band1 band2 band3 b0 b1 b2 b3 b4 vpk vrep
 + i_outp i_outn q_outp q_outn i_p i_n q_p q_n qvco_analog

@@ -6,7 +6,7 @@
 .include sources.inc
 
 * varactor control through 1 kohm
-vtunesource vtune_source 0 0.4
+vtunesource vtune_source 0 0.37
 rtune vtune_source vtune 1k
 
 xdut vdd 0 vref vtune band0 band1 band2 band3 clk en code0 code1 code2 code3 code4 clk_buf en_buf cmp
@@ -19,7 +19,9 @@ xdut vdd 0 vref vtune band0 band1 band2 band3 clk en code0 code1 code2 code3 cod
 .save v(xdut.xana.ti_sw) v(xdut.xana.ti_cpl) v(xdut.xana.tq_sw) v(xdut.xana.tq_cpl)
 .save v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4)
 .save v(xdut.xana.xbufi.base_p) v(xdut.xana.xbufi.base_n) v(xdut.xana.xbufq.base_p) v(xdut.xana.xbufq.base_n)
-.tran 2p 100n 0 2p
+* The search holds its code at 70.5 ns; the figures are read over 78 to 86 ns, once the tank and
+* the buffers have settled at the held code
+.tran 2p 86n 0 2p
 
 .control
 set wr_singlescale

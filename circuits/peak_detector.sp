@@ -2,9 +2,10 @@
 .subckt peak_detector inp inn vref vpk vrep nbias_d vdd vss
 
 * reference divider
-* 50 kohm in all draws 20 uA from vref. The upper leg drops about 143 mV, set from the detector bench at 27 C for a 0.400 V trip.
-xdivider_top vref tap vss rppd w=2u l=55u
-xdivider_bottom tap vss vss rppd w=2u l=39.45u b=7
+* 50 kohm in all draws 20 uA from vref. The upper leg drops about 136 mV, set from the detector bench at 27 C
+* for a 0.400 V trip with the tank's second-harmonic common mode at the trim point.
+xdivider_top vref tap vss rppd w=2u l=52.2u
+xdivider_bottom tap vss vss rppd w=2u l=42.25u b=7
 
 * input coupling
 * 60 fF against about 20 fF at the base couples 0.74 of the swing and loads each tank node with 15.5 fF.

@@ -65,39 +65,40 @@ xrcqn bcqn vbase vss rhigh w=0.5u l=3.6u
 * less Vth. The four taps stagger the knees over the control range. Each slice is copies of one
 * four-finger instance (m= on the kit's MOS line), because the RF card's gate and bulk resistances are
 * fixed per instance, and it runs the kit's RF mode, whose channel and substrate loss the tank must see.
-* The slices are sized for a band of about 11 % at tt, which covers 9.7 to 10.3 GHz with 1 % margin
-* at the slow corner, where the knees sit lowest; more range raises the gain and with it the
-* frequency noise of vtune's source and of the bias network. Each coupling capacitor is about twice
-* its slice's largest capacitance.
-xcc1ip i_p g1ip cap_cmim w=15u l=15u ; 0.34 pF, so that about two thirds of the swing reaches the gate
+* The slices are sized for a band of about 12 % at tt on the extracted core, which leaves the range
+* that 1 % margins at both ends of 9.7 to 10.3 GHz need on both sides of the trim at the slow and
+* fast corners, whose knees sit about 0.1 V apart; more range raises the gain and with it the
+* frequency noise of vtune's source and of the bias network. Each coupling capacitor is two to three
+* times its slice's largest capacitance.
+xcc1ip i_p g1ip cap_cmim w=16u l=16u ; 0.39 pF, so that about three quarters of the swing reaches the gate
 xrg1ip g1ip tap1 vss rppd w=0.5u l=20u ; 10 kohm, a gate pole near 40 MHz; more adds noise, less loads the tank
-xvs1ip vtune g1ip vtune vss sg13_lv_nmos w=4u l=0.18u ng=4 m=14 rfmode=1 ; larger than the middle slices, since only one neighbour overlaps its knee
-xcc2ip i_p g2ip cap_cmim w=13.5u l=13.5u ; 0.28 pF
+xvs1ip vtune g1ip vtune vss sg13_lv_nmos w=4u l=0.18u ng=4 m=16 rfmode=1 ; larger than the middle slices, since only one neighbour overlaps its knee
+xcc2ip i_p g2ip cap_cmim w=14.5u l=14.5u ; 0.32 pF
 xrg2ip g2ip tap2 vss rppd w=0.5u l=20u
-xvs2ip vtune g2ip vtune vss sg13_lv_nmos w=4u l=0.18u ng=4 m=11 rfmode=1 ; l=0.18u keeps the channel quasi-static well above 10 GHz
-xcc3ip i_p g3ip cap_cmim w=13.5u l=13.5u
+xvs2ip vtune g2ip vtune vss sg13_lv_nmos w=4u l=0.18u ng=4 m=13 rfmode=1 ; l=0.18u keeps the channel quasi-static well above 10 GHz
+xcc3ip i_p g3ip cap_cmim w=14.5u l=14.5u
 xrg3ip g3ip tap3 vss rppd w=0.5u l=20u
-xvs3ip vtune g3ip vtune vss sg13_lv_nmos w=4u l=0.18u ng=4 m=11 rfmode=1
-xcc4ip i_p g4ip cap_cmim w=18u l=18u ; 0.49 pF
+xvs3ip vtune g3ip vtune vss sg13_lv_nmos w=4u l=0.18u ng=4 m=13 rfmode=1
+xcc4ip i_p g4ip cap_cmim w=18u l=18u ; 0.49 pF, the most that fits beside the centre shield
 xrg4ip g4ip tap4 vss rppd w=0.5u l=20u
-xvs4ip vtune g4ip vtune vss sg13_lv_nmos w=4u l=0.18u ng=4 m=22 rfmode=1 ; the largest: its knee sets the band's top, lowest at the slow corner
-xcc1in i_n g1in cap_cmim w=15u l=15u
+xvs4ip vtune g4ip vtune vss sg13_lv_nmos w=4u l=0.18u ng=4 m=26 rfmode=1 ; the largest: only its knee lies above the trim at the slow corner
+xcc1in i_n g1in cap_cmim w=16u l=16u
 xrg1in g1in tap1 vss rppd w=0.5u l=20u
-xvs1in vtune g1in vtune vss sg13_lv_nmos w=4u l=0.18u ng=4 m=14 rfmode=1
-xcc2in i_n g2in cap_cmim w=13.5u l=13.5u
+xvs1in vtune g1in vtune vss sg13_lv_nmos w=4u l=0.18u ng=4 m=16 rfmode=1
+xcc2in i_n g2in cap_cmim w=14.5u l=14.5u
 xrg2in g2in tap2 vss rppd w=0.5u l=20u
-xvs2in vtune g2in vtune vss sg13_lv_nmos w=4u l=0.18u ng=4 m=11 rfmode=1
-xcc3in i_n g3in cap_cmim w=13.5u l=13.5u
+xvs2in vtune g2in vtune vss sg13_lv_nmos w=4u l=0.18u ng=4 m=13 rfmode=1
+xcc3in i_n g3in cap_cmim w=14.5u l=14.5u
 xrg3in g3in tap3 vss rppd w=0.5u l=20u
-xvs3in vtune g3in vtune vss sg13_lv_nmos w=4u l=0.18u ng=4 m=11 rfmode=1
+xvs3in vtune g3in vtune vss sg13_lv_nmos w=4u l=0.18u ng=4 m=13 rfmode=1
 xcc4in i_n g4in cap_cmim w=18u l=18u
 xrg4in g4in tap4 vss rppd w=0.5u l=20u
-xvs4in vtune g4in vtune vss sg13_lv_nmos w=4u l=0.18u ng=4 m=22 rfmode=1
+xvs4in vtune g4in vtune vss sg13_lv_nmos w=4u l=0.18u ng=4 m=26 rfmode=1
 
 * core I band bank
 * Each bit puts a pair of cap_cmim across the tank through an sg13_lv_nmos switch. The switch's
 * source and drain rest at vss through rhigh, so an off switch is held below its threshold.
-xbc0ip i_p s0ip cap_cmim w=3.5u l=3.5u ; about 11 fF of step per node, 0.65 % of frequency
+xbc0ip i_p s0ip cap_cmim w=3.5u l=3.5u ; a band step of 0.6 to 0.9 % of frequency, smallest at the top bands
 xbc0in i_n s0in cap_cmim w=3.5u l=3.5u
 xbr0ip s0ip vss vss rhigh w=0.5u l=38u ; 104 kohm
 xbr0in s0in vss vss rhigh w=0.5u l=38u
@@ -119,30 +120,30 @@ xbr3in s3in vss vss rhigh w=0.5u l=38u
 xbs3i s3ip gb3 s3in vss sg13_lv_nmos w=16u l=0.13u ng=8 m=8 rfmode=1
 
 * core Q varactor slices
-xcc1qp q_p g1qp cap_cmim w=15u l=15u
+xcc1qp q_p g1qp cap_cmim w=16u l=16u
 xrg1qp g1qp tap1 vss rppd w=0.5u l=20u
-xvs1qp vtune g1qp vtune vss sg13_lv_nmos w=4u l=0.18u ng=4 m=14 rfmode=1
-xcc2qp q_p g2qp cap_cmim w=13.5u l=13.5u
+xvs1qp vtune g1qp vtune vss sg13_lv_nmos w=4u l=0.18u ng=4 m=16 rfmode=1
+xcc2qp q_p g2qp cap_cmim w=14.5u l=14.5u
 xrg2qp g2qp tap2 vss rppd w=0.5u l=20u
-xvs2qp vtune g2qp vtune vss sg13_lv_nmos w=4u l=0.18u ng=4 m=11 rfmode=1
-xcc3qp q_p g3qp cap_cmim w=13.5u l=13.5u
+xvs2qp vtune g2qp vtune vss sg13_lv_nmos w=4u l=0.18u ng=4 m=13 rfmode=1
+xcc3qp q_p g3qp cap_cmim w=14.5u l=14.5u
 xrg3qp g3qp tap3 vss rppd w=0.5u l=20u
-xvs3qp vtune g3qp vtune vss sg13_lv_nmos w=4u l=0.18u ng=4 m=11 rfmode=1
+xvs3qp vtune g3qp vtune vss sg13_lv_nmos w=4u l=0.18u ng=4 m=13 rfmode=1
 xcc4qp q_p g4qp cap_cmim w=18u l=18u
 xrg4qp g4qp tap4 vss rppd w=0.5u l=20u
-xvs4qp vtune g4qp vtune vss sg13_lv_nmos w=4u l=0.18u ng=4 m=22 rfmode=1
-xcc1qn q_n g1qn cap_cmim w=15u l=15u
+xvs4qp vtune g4qp vtune vss sg13_lv_nmos w=4u l=0.18u ng=4 m=26 rfmode=1
+xcc1qn q_n g1qn cap_cmim w=16u l=16u
 xrg1qn g1qn tap1 vss rppd w=0.5u l=20u
-xvs1qn vtune g1qn vtune vss sg13_lv_nmos w=4u l=0.18u ng=4 m=14 rfmode=1
-xcc2qn q_n g2qn cap_cmim w=13.5u l=13.5u
+xvs1qn vtune g1qn vtune vss sg13_lv_nmos w=4u l=0.18u ng=4 m=16 rfmode=1
+xcc2qn q_n g2qn cap_cmim w=14.5u l=14.5u
 xrg2qn g2qn tap2 vss rppd w=0.5u l=20u
-xvs2qn vtune g2qn vtune vss sg13_lv_nmos w=4u l=0.18u ng=4 m=11 rfmode=1
-xcc3qn q_n g3qn cap_cmim w=13.5u l=13.5u
+xvs2qn vtune g2qn vtune vss sg13_lv_nmos w=4u l=0.18u ng=4 m=13 rfmode=1
+xcc3qn q_n g3qn cap_cmim w=14.5u l=14.5u
 xrg3qn g3qn tap3 vss rppd w=0.5u l=20u
-xvs3qn vtune g3qn vtune vss sg13_lv_nmos w=4u l=0.18u ng=4 m=11 rfmode=1
+xvs3qn vtune g3qn vtune vss sg13_lv_nmos w=4u l=0.18u ng=4 m=13 rfmode=1
 xcc4qn q_n g4qn cap_cmim w=18u l=18u
 xrg4qn g4qn tap4 vss rppd w=0.5u l=20u
-xvs4qn vtune g4qn vtune vss sg13_lv_nmos w=4u l=0.18u ng=4 m=22 rfmode=1
+xvs4qn vtune g4qn vtune vss sg13_lv_nmos w=4u l=0.18u ng=4 m=26 rfmode=1
 
 * core Q band bank
 xbc0qp q_p s0qp cap_cmim w=3.5u l=3.5u
@@ -190,12 +191,6 @@ xrkip kcip bcip vss rppd w=0.5u l=2u ; 1.2 kohm, phase shift in the 1 to 2 kohm 
 xrkin kcin bcin vss rppd w=0.5u l=2u
 xrkqp kcqp bcqp vss rppd w=0.5u l=2u
 xrkqn kcqn bcqn vss rppd w=0.5u l=2u
-
-* fixed tank capacitors
-* A differential cap_cmim across each tank sets the band's position, which the extracted wiring
-* lowers by about 5 %; with the bank from 0 to 15 it places the typical corner near band 7.
-xfi i_p i_n cap_cmim w=3u l=6u ; about 28 fF, 56 fF on each node
-xfq q_p q_n cap_cmim w=3u l=6u
 
 * swing clamps
 * Diode-connected HBTs across each tank limit the full-scale start-up swing to about 0.9 V

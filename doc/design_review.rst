@@ -228,3 +228,133 @@ The tank load and the move of the trim from vtune 0.6 V to 0.75 V (design notes,
      - minor
      - None needed, because every amplitude row is met. The port table gives the frequency at the trim at each corner.
      - ``spec:amplitude``, ``spec:tune_amplitude``
+
+Review of the second landing
+----------------------------
+
+The landing of the drawn core, the model, the logic and the datasheet was read by a reviewer who had no part in it, as netlists, as the figures of one run of ``.ci/run`` on a clean clone of commit ad95b41, and with short development runs. The tuning network (band bank, varactor slices on taps from vref, tank feeds) answers U1, U2, U6, U12 and U14; the rest are answered by the work named in each row, the plan's next stages.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - Each varactor saw vdd − vtune, so a ±5 % supply step moved the frequency by about −3.8 GHz/V, as hard as vtune.
+     - serious
+     - Varactor slices AC-coupled to the tank through cap_cmim, gates on taps of a ladder on vref, source and drain on vtune. No varactor bias comes from vdd or the tank.
+     - ``spec:pushing`` at every corner (pushing bench, three runs at 1.2, 1.26 and 1.14 V scaled by corner), and the planted fault taps_from_vdd, which that row catches.
+   * - U2
+     - The local gain ran from 0.17 to 3.6 GHz/V at tt, with the whole required band in about 0.15 V of control at the varactor's knee.
+     - serious
+     - Four slices with staggered gate taps and a 4-bit band bank that takes the corner spread, so each band needs only about 11 % of range.
+     - ``spec:tune_gain`` at every corner from the tune bench's 13 points 0.1 V apart, and the datasheet's gain curve.
+   * - U3
+     - The 420 Ω tank load halved the loaded Q.
+     - serious
+     - The load is removed; the band bank leaves the varactor about 11 % of range, so the swing spreads less with frequency. Holding the amplitude over the band by means that do not load the tank is the next stage's work.
+     - ``spec:phase_noise``, ``spec:tune_amplitude``
+   * - U4
+     - The noise factor came from the balanced DC point, and upconverted low-frequency noise was left out.
+     - serious
+     - The tuning network's frequency noise (vtune's source, each slice's resistor, the taps) is added from .noise at 1 MHz times each slice's gain, adding a shared source's effects as amplitudes, and printed as its own term. The estimate along the cycle and the tail's terms are the next stage's work.
+     - ``spec:phase_noise``; the model prints ``pn_tuning_1mhz_dbc`` and its groups
+   * - U5
+     - Nothing shows which mismatch sets the I/Q error.
+     - serious
+     - Next stage (the quadrature held under mismatch by class). The slices are separate instances on each node, which the mismatch run draws apart.
+     - ``spec:iq_error_mismatch``
+   * - U6
+     - The tank feeds carried no inductance.
+     - serious
+     - Each feed is 48 pH and 0.2 Ω in the inductor's model, an estimate for 60 µm of 6 µm TopMetal2 stated beside it, and the bands are centred with it.
+     - ``spec:tune_low``, ``spec:tune_high``, and the band margins that the tune bench prints at every corner and crossing
+   * - U7
+     - The held code sat one LSB high at every corner.
+     - serious
+     - The detector's divider is re-centred for the tank's common mode at the new trim point (design notes, Detector re-centred for the tuning network). A detector that ignores the common mode is the next stage's work.
+     - ``spec:held_code``, ``spec:detector_trip``
+   * - U8
+     - Nothing checks the amplitude when supply or temperature move after the trim.
+     - serious
+     - Next stage.
+     - listed in signoff/pending
+   * - U9
+     - ``make powerup`` exited 0 when its run failed.
+     - serious
+     - pipefail in every recipe that pipes, and the powerup and crossings targets fail when a run prints no figures.
+     - running each target once with a broken deck (design notes, Repairs)
+   * - U10
+     - The tail straps carried 4.5 mA on 1 µm of Metal4.
+     - minor
+     - The straps are 4.5 µm of Metal4 with Metal5 above, at the 1 mA/µm of the DAC's own straps.
+     - DRC and LVS of the drawn core
+   * - U11
+     - The datasheet gave no tuning gain, output level, cell area or list of views.
+     - minor
+     - The datasheet gives the gain curve, the band table, the cell areas and the views that the Makefile builds. The CML buffers' output level and load come with the drawn buffers (next stage).
+     - the datasheet
+   * - U12
+     - The tanh law and the loop slopes left errors that cancel in the model's frequency.
+     - minor
+     - The model fits the tanh law to each slice, prints ``tanh_freq_error_pct`` beside ``freq_error_pct``, and takes the loop's real admittance out before the slope fits.
+     - ``spec:model_frequency``; the model's own figures
+   * - U13
+     - The large-signal conductance was weighted by cos² instead of sin².
+     - minor
+     - Next stage, with the estimate along the cycle.
+     - none yet
+   * - U14
+     - Every MOS was simulated with the kit's quasi-static default, and with its RF mode the band and the calibration collapsed.
+     - serious
+     - Every slice and bank switch runs rfmode=1, each slice is copies of a four-finger l = 0.18 µm instance, and the finger merge keeps each copy with rfmode=1 after extraction (design notes, Varactor slices in the kit's RF mode).
+     - every transistor row; the model checks that every MOS on the tank's signal has rfmode=1
+
+Review of the revised plan
+--------------------------
+
+The plan's tuning network was read by a reviewer who had no part in it, by hand calculation from the plan and the built files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - No slice knee can reach the top of the control range, so the gain is at least 1.1 GHz/V and the usable span moves with Vth.
+     - serious
+     - The slices, their resistors and the trim's control voltage (0.37 V) are sized from the usable span at the slow and fast corners (design notes, Sizing of the slices), and the port table states the sign and the span.
+     - ``spec:tune_gain``, the band margins of the tune bench, ``spec:phase_noise``
+   * - P2
+     - A 10 % band cannot keep 1 % margin at the slow corner with a 3-bit bank.
+     - serious
+     - A 4-bit bank of steps of 0.6 to 0.9 % and a band of about 12 % at tt; the tune bench prints the chosen band's margins.
+     - the band margins at every corner and crossing (datasheet, band table)
+   * - P3
+     - At the fast corner the amplitude leaves 0.3 to 0.5 V at the top of a band.
+     - serious
+     - Next stage (a tail term that follows vtune).
+     - ``spec:tune_amplitude``
+   * - P4
+     - A tap's noise reaches every slice on it at once and was left out.
+     - serious
+     - Each tap is low-passed by 240 kΩ of rhigh and 10 pF; the model adds a shared source's effects as amplitudes; vref's current is budgeted and the port table gives the wait from vref to en.
+     - ``spec:phase_noise`` and the model's ``pn_tuning_taps_1mhz_dbc``; the planted fault unfiltered_taps, which ``spec:phase_noise`` catches
+   * - P5
+     - A vtune term through the nbias reservoir settles in about 65 ns a point.
+     - minor
+     - Next stage, with the tail term.
+     - none yet
+   * - P6
+     - The Leeson budget used a Q of 12 where the plan's loaded Q is 9.3.
+     - minor
+     - The model takes the noise factor and the loaded Q from its own runs.
+     - ``spec:phase_noise``

@@ -13,8 +13,8 @@ BIAS_RESISTOR = ("0.5u", "3.6u")  # rhigh xrsip to xrcqn
 DRIVE_RESISTOR = ("0.5u", "2u")  # xrkip to xrkqn
 
 # tuning network, slices 1 to 4 and bits 0 to 3 from the core upward
-SLICE_CAP_UM = (15.0, 13.5, 13.5, 18.0)  # xcc1ip to xcc4qn
-SLICE_COPIES = (14, 11, 11, 22)  # m of xvs1ip to xvs4qn
+SLICE_CAP_UM = (16.0, 14.5, 14.5, 18.0)  # xcc1ip to xcc4qn
+SLICE_COPIES = (16, 13, 13, 26)  # m of xvs1ip to xvs4qn
 SLICE_MOS = {"w": "4u", "l": "0.18u", "ng": "4"}
 SLICE_RESISTOR = {"w": "0.5u", "l": "20u"}  # xrg1ip to xrg4qn
 BANK_CAP_UM = ((3.5, 3.5), (3.5, 7.0), (7.0, 7.0), (7.0, 14.0))  # w and l of xbc0ip to xbc3qn
@@ -23,7 +23,6 @@ BANK_SWITCH = {"w": "16u", "l": "0.13u", "ng": "8"}
 PULL_DOWN = {"w": "0.5u", "l": "38u"}  # xbr0ip to xbr3qn
 BAND_RESISTOR = ({"w": "0.5u", "l": "10u"}, {"w": "1u", "l": "10u"}, {"w": "2u", "l": "10u"}, {"w": "4u", "l": "10u"})
 BAND_CAP_UM = ((6.0, 6.0), (6.0, 12.0), (12.0, 12.0), (12.0, 24.0))  # w and l of xbgc0 to xbgc3
-FIXED_CAP_UM = (3.0, 6.0)  # w and l of xfi and xfq
 
 # tail straps, all sized like the tail DAC's own for the switching tail at full scale in the fast corner
 TAIL_MA = 4.5
@@ -224,7 +223,6 @@ switch = pcell("nmos", **BANK_SWITCH)
 pull_down = pcell("rhigh", **PULL_DOWN)
 band_resistors = [pcell("rppd", **size) for size in BAND_RESISTOR]
 band_caps = [pcell("cmim", w=f"{width}u", l=f"{length}u") for width, length in BAND_CAP_UM]
-fixed_cap = pcell("cmim", w=f"{FIXED_CAP_UM[0]}u", l=f"{FIXED_CAP_UM[1]}u")
 bias_length = um(BIAS_RESISTOR[1])
 drive_length = um(DRIVE_RESISTOR[1])
 base_cap_y = (BASE_CAP_Y, BASE_CAP_Y + BASE_CAP_UM + 2.0)
@@ -651,17 +649,6 @@ def tuning(side):
     rect("Metal1", -0.2, BUS_Y, 0.2, bank_bottom - 0.5, local)
     rect("Metal3", -0.5, bus_vtune_y - 0.3, 0.5, slice_top, local)
     cut_grid("Via2", 0, bus_vtune_y, 2, 1, local)
-
-    # Put the fixed capacitor on the centre line between slices 2 and 3, top plate to the p spine
-    # and bottom plate to the n spine, clear of the slice branches on TopMetal1.
-    width, length = FIXED_CAP_UM
-    fixed_middle = (slice_y[2] - ROW_GAP / 2)
-    fixed_x = -1.0
-    place(fixed_cap, fixed_x, fixed_middle - length / 2, side=local)
-    rect("TopMetal1", fixed_x + 0.6, fixed_middle - 1.0, SPINE_OFFSET + 1.0, fixed_middle + 1.0, local)
-    square("TopVia2", SPINE_OFFSET, fixed_middle, 0.9, local)
-    rect("Metal5", -SPINE_OFFSET - 0.5, fixed_middle - 1.0, fixed_x, fixed_middle + 1.0, local)
-    stack(-SPINE_OFFSET, fixed_middle, "Metal5", "TopMetal2", local)
 
     # tie the substrate beside the switches
     for polarity in "pn":

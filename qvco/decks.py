@@ -16,8 +16,10 @@ ROOT = Path(__file__).resolve().parent.parent
 ENABLE_NS = 5.7
 # The search holds its code at the 13th clock edge after enable, 70.5 ns; the bits settle well within 2 ns
 SEARCH_NS = 73.0
-# vtune at the trim, near the middle of the band, through 1 kohm as in every bench
-TRIM_V = 0.4
+# vtune at the trim, through 1 kohm as in every bench. The knees of the slices sit about 0.1 V lower at
+# the slow corner than at the fast one, and 0.37 V leaves at least 4.4 % of range above and below the
+# trim at both, which the band margins of 1 % need with the band step of 0.7 %.
+TRIM_V = 0.37
 TRIM_VTUNE = f"vtunesource vtune_source 0 {TRIM_V}"
 
 # Control points of the tuning sweep in volts, 0.1 V apart. The first point holds from time zero,
@@ -30,10 +32,13 @@ POINT_NS = 6.0
 SETTLE_NS = 3.5
 EDGE_NS = 0.05
 
-# Band search: the oscillator at a mid-scale code and the trim's vtune, each band in turn from 0
-# to 15, the band switches' gate RC (about 1 ns) settling for 1.5 ns and the frequency read over
-# the next 2.5 ns. The band whose frequency lies nearest the middle of 9.7 to 10.3 GHz is chosen.
+# Band search: the oscillator at a mid-scale code and the trim's vtune, at band 0, at each bit alone
+# and at band 15, the band switches' gate RC (about 1 ns) settling for 1.5 ns and the frequency read
+# over the next 2.5 ns. The bits' capacitances add, so 1/f^2 of every band follows from those of band 0
+# and the four single bits; band 15 checks the sum. The band whose frequency lies nearest the middle
+# of 9.7 to 10.3 GHz is chosen. Six bands in one run take 36 ns where all sixteen took 76 ns.
 BANDS = 16
+SEARCHED_BANDS = (0, 1, 2, 4, 8, 15)
 BAND_CODE = 16
 BAND_FIRST_NS = 16.0
 BAND_NS = 4.0
@@ -129,16 +134,17 @@ wrdata {data} {columns}
 
 
 def band_search(bench, folder):
-    """Step the band inputs through every band at the trim's vtune and a held code.
+    """Step the band inputs through the searched bands at the trim's vtune and a held code.
 
-    Returns the chosen band and the frequency of each band in GHz.
+    Returns the chosen band, the frequency of every band in GHz (measured or summed from the bits),
+    and the per cent by which the sum misses the measured band 15.
     """
-    ends = [BAND_FIRST_NS + band * BAND_NS for band in range(BANDS)]
+    ends = [BAND_FIRST_NS + index * BAND_NS for index in range(len(SEARCHED_BANDS))]
     sources = []
     for bit in range(4):
         corners = []
-        for band, end in enumerate(ends):
-            start = end - BAND_NS if band else 0.0
+        for index, (band, end) in enumerate(zip(SEARCHED_BANDS, ends)):
+            start = end - BAND_NS if index else 0.0
             level = "{vdd}" if band >> bit & 1 else "0"
             corners += [f"{start:g}n {level}", f"{end - EDGE_NS:g}n {level}"]
         sources.append(f"vband{bit} band_source{bit} 0 pwl(" + " ".join(corners) + ")")
@@ -147,9 +153,10 @@ def band_search(bench, folder):
     simulate(bench, folder, deck(folder, "bands", body))
     table = measure.load_table(folder / "bands.dat", ["time", *saved])
     windows = [(1e-9 * (end - BAND_NS + BAND_SETTLE_NS), 1e-9 * end) for end in ends]
-    frequencies = [measure.frequency(table["time"], table["oip"] - table["oin"], t0, t1) * 1e-9
-                   for t0, t1 in windows]
-    return measure.nearest_band(frequencies, TARGET_GHZ), frequencies
+    measured = {band: measure.frequency(table["time"], table["oip"] - table["oin"], t0, t1) * 1e-9
+                for band, (t0, t1) in zip(SEARCHED_BANDS, windows)}
+    frequencies, check = measure.band_frequencies(measured, BANDS)
+    return measure.nearest_band(frequencies, TARGET_GHZ), frequencies, check
 
 
 def search(bench, folder, band):
@@ -171,23 +178,41 @@ def held_code(code):
     return "\n".join(sources) + "\n" + ANALOG
 
 
-def sweep_source():
+def sweep_source(points=SWEEP_POINTS):
     """vtune at each control point in turn, from time zero."""
-    corners = [(0.0, SWEEP_POINTS[0])]
-    for index, level in enumerate(SWEEP_POINTS[1:]):
+    corners = [(0.0, points[0])]
+    for index, level in enumerate(points[1:]):
         step = FIRST_NS + index * POINT_NS
-        corners += [(step, SWEEP_POINTS[index]), (step + EDGE_NS, level)]
+        corners += [(step, points[index]), (step + EDGE_NS, level)]
     return "vtunesource vtune_source 0 pwl(" + " ".join(f"{t:g}n {v:g}" for t, v in corners) + ")"
 
 
-def sweep_windows():
+def sweep_windows(points=SWEEP_POINTS):
     """Reading window of each control point, in seconds."""
-    ends = [FIRST_NS + index * POINT_NS for index in range(len(SWEEP_POINTS))]
+    ends = [FIRST_NS + index * POINT_NS for index in range(len(points))]
     return [(1e-9 * (end - POINT_NS + SETTLE_NS), 1e-9 * end) for end in ends]
 
 
-def sweep_stop_ns():
-    return FIRST_NS + (len(SWEEP_POINTS) - 1) * POINT_NS
+def sweep_stop_ns(points=SWEEP_POINTS):
+    return FIRST_NS + (len(points) - 1) * POINT_NS
+
+
+def held_sweep(bench, folder, band, held, points):
+    """Sweep vtune over the points at a held code and band; returns the saved table and the windows."""
+    saved = {"ip": "v(i_p)", "in": "v(i_n)", "qp": "v(q_p)", "qn": "v(q_n)",
+             "oip": "v(i_outp)", "oin": "v(i_outn)", "vt": "v(vtune)"}
+    body = held_code(held) + run_and_write(sweep_stop_ns(points), saved, "sweep.dat")
+    simulate(bench, folder, deck(folder, "sweep", body, vtune=sweep_source(points), band=band))
+    return measure.load_table(folder / "sweep.dat", ["time", *saved]), sweep_windows(points)
+
+
+def trim(bench, folder):
+    """Band search, then the search on the whole circuit at that band; returns the band, its bands' frequencies and sum check, and the held code."""
+    band, band_frequencies, check = band_search(bench, folder)
+    progress(bench, f"band {band}")
+    held = search(bench, folder, band)
+    progress(bench, f"held code {held}")
+    return band, band_frequencies, check, held
 
 
 def tuning_sweep(bench, folder):
@@ -196,14 +221,8 @@ def tuning_sweep(bench, folder):
     Returns the band, the held code and the tune figures (frequency, vtune and both amplitudes at
     each point, then the band's ends, margins and gains).
     """
-    band, band_frequencies = band_search(bench, folder)
-    progress(bench, f"band {band}")
-    held = search(bench, folder, band)
-    progress(bench, f"held code {held}")
-    saved = {"ip": "v(i_p)", "in": "v(i_n)", "qp": "v(q_p)", "qn": "v(q_n)",
-             "oip": "v(i_outp)", "oin": "v(i_outn)", "vt": "v(vtune)"}
-    body = held_code(held) + run_and_write(sweep_stop_ns(), saved, "sweep.dat")
-    simulate(bench, folder, deck(folder, "sweep", body, vtune=sweep_source(), band=band))
-    table = measure.load_table(folder / "sweep.dat", ["time", *saved])
-    figures = [("band_f_ghz", f) for f in band_frequencies] + measure.tune_figures(table, sweep_windows())
+    band, band_frequencies, check, held = trim(bench, folder)
+    table, windows = held_sweep(bench, folder, band, held, SWEEP_POINTS)
+    figures = [("band_f_ghz", f) for f in band_frequencies] + [("band_sum_error_pct", check)]
+    figures += measure.tune_figures(table, windows)
     return band, held, figures

@@ -448,6 +448,35 @@ def band_margins(f_min, f_max, low=BAND_LOW_GHZ, high=BAND_HIGH_GHZ):
     return 100 * (low - f_min) / low, 100 * (f_max - high) / high
 
 
+def band_frequencies(measured, bands):
+    """Every band's frequency from band 0, each bit alone and the top band, in the units given.
+
+    The bits' capacitances add, so 1/f^2 of a band is that of band 0 plus each of its bits' own
+    steps. Measured bands keep their measured frequency. Returns the frequencies and the per cent by
+    which the sum misses the measured top band.
+    """
+    top = bands - 1
+    bits = top.bit_length()
+    needed = [0, top] + [1 << bit for bit in range(bits)]
+    missing = [band for band in needed if band not in measured]
+    if missing:
+        raise MeasureError(f"band sum needs bands {missing}")
+    values = np.array([measured[band] for band in needed], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasureError("a measured band frequency is not a positive number")
+    base = measured[0] ** -2
+    steps = [measured[1 << bit] ** -2 - base for bit in range(bits)]
+
+    def summed(band):
+        return (base + sum(step for bit, step in enumerate(steps) if band >> bit & 1)) ** -0.5
+
+    if not all(base + sum(steps[bit] for bit in range(bits) if band >> bit & 1) > 0 for band in range(bands)):
+        raise MeasureError("the band steps sum to a capacitance below zero")
+    frequencies = [measured.get(band, summed(band)) for band in range(bands)]
+    check = 100 * (summed(top) / measured[top] - 1)
+    return frequencies, check
+
+
 def nearest_band(frequencies, target):
     """Index of the band whose frequency lies nearest the target; the lower band on a tie."""
     if not len(frequencies):

@@ -505,6 +505,40 @@ def test_nearest_band_fails_on_bad_input(frequencies, message):
         measure.nearest_band(frequencies, 10.0)
 
 
+def bank(capacitances, base=1.0):
+    """Frequencies of a binary bank whose bits add the given capacitances to a tank of base."""
+    return {band: 10.0 / np.sqrt(base + sum(c for bit, c in enumerate(capacitances) if band >> bit & 1))
+            for band in range(2 ** len(capacitances))}
+
+
+def test_band_frequencies_from_the_bits():
+    exact = bank([0.013, 0.025, 0.051, 0.098])
+    measured = {band: exact[band] for band in (0, 1, 2, 4, 8, 15)}
+    frequencies, check = measure.band_frequencies(measured, 16)
+    assert frequencies == pytest.approx([exact[band] for band in range(16)], rel=1e-12)
+    assert check == pytest.approx(0.0, abs=1e-9)
+
+
+def test_band_frequencies_keep_the_measured_bands_and_report_the_top_band():
+    exact = bank([0.013, 0.025, 0.051, 0.098])
+    measured = {band: exact[band] for band in (0, 1, 2, 4, 8)}
+    measured[15] = exact[15] * 1.002
+    frequencies, check = measure.band_frequencies(measured, 16)
+    assert frequencies[15] == measured[15]
+    assert frequencies[7] == pytest.approx(exact[7], rel=1e-12)
+    assert check == pytest.approx(100 * (1 / 1.002 - 1), rel=1e-9)
+
+
+@pytest.mark.parametrize("measured, message", [
+    ({0: 10.0, 1: 9.9, 2: 9.8, 4: 9.6, 15: 9.0}, "needs bands \\[8\\]"),
+    ({0: 10.0, 1: 9.9, 2: 9.8, 4: np.nan, 8: 9.3, 15: 9.0}, "not a positive number"),
+    ({0: 10.0, 1: 9.9, 2: 9.8, 4: 9.6, 8: -9.3, 15: 9.0}, "not a positive number"),
+])
+def test_band_frequencies_fail_on_bad_input(measured, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.band_frequencies(measured, 16)
+
+
 @pytest.mark.parametrize("high, low, up, down", [
     (10.012, 9.982, 0.2, 0.3),
     (10.018, 9.988, 0.3, 0.2),
