@@ -3,8 +3,11 @@
 .include next_stage.sp
 .include logic.inc
 
-* Supplies valid at 10 ns, en 1 us later at the first clock edge plus 0.2 ns
-.param t_supply=10n t_enable=1010.7n t_noise=17p band=8
+* Supplies valid at 10 ns, en 15 us later at a clock edge plus 0.2 ns: the varactor taps' filters
+* (240 kohm and 10 pF, 2.4 us) bring every tap within 5 mV of its level in about 13 us. The tank
+* noise steps start 0.983 ns before en, off the clock's 5 ps grid, so that they put no breakpoints
+* into the wait.
+.param t_supply=10n t_enable=15000.7n t_noise=14999.717n band=8
 .include sources.inc
 
 * varactor control through 1 kohm
@@ -14,7 +17,9 @@ rtune vtune_source vtune 1k
 xdut vdd 0 vref vtune band0 band1 band2 band3 clk en code0 code1 code2 code3 code4 clk_buf en_buf cmp
 + i_outp i_outn q_outp q_outn i_p i_n q_p q_n qvco
 
-* Keep only the last 110 ns, because the whole record at 2 ps would be several hundred MB
+* Keep only the last 82 ns, because the whole record would be several hundred MB. The step is left
+* to the error control, which takes steps of about 1 ps once the tanks oscillate (the same as with a
+* 2 ps limit in the system bench's search) and long ones in the quiet wait.
 * 100 Mohm from every node to ground helps the saturated full-scale start-up past timestep
 * failures; it is 10 nA at 1 V, nothing beside the tank
 .option method=trap reltol=1e-3 rshunt=1e8
@@ -22,15 +27,19 @@ xdut vdd 0 vref vtune band0 band1 band2 band3 clk en code0 code1 code2 code3 cod
 .save v(xdut.xana.ti_sw) v(xdut.xana.ti_cpl) v(xdut.xana.tq_sw) v(xdut.xana.tq_cpl)
 .save v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4)
 .save v(xdut.xana.xbufi.base_p) v(xdut.xana.xbufi.base_n) v(xdut.xana.xbufq.base_p) v(xdut.xana.xbufq.base_n)
-.save v(xdut.xana.nbias)
-.tran 2p 1110n 1000n 2p
+.save v(xdut.xana.nbias) v(xdut.xana.tap1) v(xdut.xana.tap4)
+.tran 2p 15082n 15000n 100p
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-meas tran nbias_before_enable find v(xdut.xana.nbias) at=1010n
+meas tran nbias_before_enable find v(xdut.xana.nbias) at=15000.5n
 echo "nbias_v = $&nbias_before_enable"
+meas tran tap1_before_enable find v(xdut.xana.tap1) at=15000.5n
+meas tran tap4_before_enable find v(xdut.xana.tap4) at=15000.5n
+echo "tap1_v = $&tap1_before_enable"
+echo "tap4_v = $&tap4_before_enable"
 let ip = v(i_p)
 let in = v(i_n)
 let qp = v(q_p)

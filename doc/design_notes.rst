@@ -67,6 +67,35 @@ Drawn core
 
 **Tank contact outside its metal.** The wider varactor row pushed the substrate tie's contacts past the end of its Metal1 strap (16 Cnt.h errors). The strap now runs to the end of the tie.
 
+Tuning network
+--------------
+
+**Varactor slices in the kit's RF mode.** Every MOS that carries the tank's signal, the 16 varactor slices and the 8 band switches, is simulated with the kit's RF mode (rfmode=1). In that mode the kit's sg13_lv_nmos card sets the PSP parameters RSHG = 3 Ω per square (the gate electrode's sheet resistance), RGO = 40 Ω (a gate resistance added once per instance), RBULKO and RWELLO = 0.002·ng/w (the bulk and well resistances of the substrate network, which grow with the finger count at a fixed width), RJUNSO and RJUNDO = 5000·l/w (from the junctions to the bulk node), and switches on the non-quasi-static channel with five collocation points (SWNQS = 5). These are the values of the kit's ngspice model library; the kit's only prose on the RF mode, in the notes of its Magic set-up, says that RF versions of the MOS devices are the same models with the rfmode parameter, and that Magic's extraction does not pass that parameter on. Because RGO and the bulk network are per instance, one large instance concentrates them, and copies by m on the kit's MOS line divide them by m exactly as separate instances would. Each slice is therefore copies of a four-finger, l = 0.18 µm instance, and in the layout every copy has its own contacted poly strap along its gate ends (``gate_strap`` in layout/quad_core.py), so its gate resistance is that of one four-finger device, which is what the model's per-instance RGO stands for. After extraction the finger merge puts each slice back as the schematic's instance with rfmode=1, since Magic drops the parameter, and leaves the junctions of a device whose source and drain share a net to the kit's model. An AC run of each slice's bare MOS at 10 GHz over its gate-to-channel range (the model bench's slice runs) gives a Q of 18.6 to 19.2 at tt, 17.6 to 18.5 at the slow corner and 19.2 to 19.7 at the fast corner, lowest near the inversion knee (development runs of the model bench on the extracted core of commit 9a7f08d).
+
+**Phase noise over the limit with the RF varactors.** The first tuning network (slices of 20, 15, 15 and 20 copies, 2 kΩ rppd base bias, 120 kΩ tap filters, the tank load at about 1 kΩ) gave an estimate of −93.8 dBc/Hz at tt and −93.1 dBc/Hz at the fast corner (model bench with its transistor sweep left out, schematic core). The Leeson term was −95.0 dBc/Hz at tt with a noise factor of 17.6 and a loaded Q of 5.9, and the tuning network's own term −99.9 dBc/Hz, because a band of 15 % gave a local gain of up to 2.6 GHz/V at the trim. A .noise run of the core at its operating point put 26 % of the tank's noise current in the switching HBTs, 17 % in the coupling HBTs, 16 % in the 1.2 kΩ lag resistors and 19 % in the 2 kΩ base bias resistors, whose noise the pairs' gm amplifies at the balanced point. Each change below was run at tt and the fast corner in the same development bench (tt, fast):
+
+- the tank load taken off: −95.1, −94.6 dBc/Hz; the held code fell from 18 to 14 at tt, and with it the pairs' noise;
+- base bias resistors of 5 kΩ: −95.5, −94.9 dBc/Hz;
+- slices cut to 0.7 of their size (a band of about 11 %): −96.5, −96.3 dBc/Hz;
+- a halved lag resistor (0.84 kΩ): −96.5, −96.2 dBc/Hz, so it was not kept, since it also brings the coupling phase toward the edge of the window where the wanted mode wins;
+- base bias resistors of 12 kΩ of rhigh, tap filters of 240 kΩ and slices of 14, 11, 11 and 22 copies: −96.2, −95.8 dBc/Hz.
+
+On the extracted core the estimate is −97.9, −97.7 and −97.5 dBc/Hz at tt, slow and fast (development runs of the model bench on the extracted core of commit 9a7f08d): the drawn coupling path lags by 61 degrees at tt against 49 on the schematic, and the noise factor is 9.8 against 14.2.
+
+**Band top short at the slow corner.** With the trim at vtune 0.4 V the slices' knees sit about 0.1 V lower at the slow corner than at the fast one (the tap less the slice's Vth), so at the slow corner only 3.6 % of range lay above the trim, against the 4.4 % that 1 % margin at 10.3 GHz needs once the band step is counted; the chosen band had 0.8 % of margin at the top (model bench on the extracted core). Larger slices added only 0.4 % there, because the lower slices have all passed their knees by 0.4 V at the slow corner. Fix: the trim moves to 0.37 V, and the slices are 16, 13, 13 and 26 copies, the top one largest. The model then gives 5.8 and 6.0 % of range below and above the trim at tt, 6.7 and 4.7 % at the slow corner and 4.6 and 7.5 % at the fast corner (same runs).
+
+**Band position without a fixed capacitor.** The first cut of the smaller slices carried a differential cap_cmim across each tank to hold the band's position. On the extracted core each 19 fF of it moved the band by about 2.8 % (0.15 % a femtofarad), and the final slice sizes with the trim at 0.37 V put the typical corner at band 8 with none, so it was taken out (model bench on the extracted core).
+
+**Detector re-centred for the tuning network.** At the new trim point the tank's second-harmonic common mode is 7.0 % of the differential amplitude at tt, at 14.7 degrees against twice the carrier (7.2 % slow, 6.4 % fast), fitted to the system bench's tank waveform from 92 to 100 ns (development runs of the 100 ns system bench on the extracted core, slices as built, before the divider changed). Its phase now lowers the single-ended peaks where the old one raised them, so the detector bench driven with it tripped at 0.446 V at tt and the whole circuit held code 12 with 0.452 V, one LSB high. The upper divider resistor went from l=55u to l=52.2u: the detector bench then trips at 0.398, 0.402 and 0.386 V at tt, slow and fast with l=52.0u (development runs), and about 3 mV higher with l=52.2u.
+
+**Supply pushing read from a step.** The first pushing bench stepped vdd by ±5 % inside one transient and read the frequency a few nanoseconds later. It gave 0.8 to 1.7 GHz/V, because the step reached the slice gates through the coupling capacitors faster than their 10 kΩ resistors and the taps' filters could hold them (a gate pole near 25 MHz), so it measured a transient, not the static pushing (development runs of the pushing bench on the schematic core). The bench now makes three runs, each starting at its own supply, and reads each after the start-up. The datasheet states the static figure, and that ripple above the gate pole moves the frequency by up to about 1.7 GHz/V.
+
+**Layout script failed silently.** With a slice capacitor too wide for its row, the drawing script raised SystemExit, which KLayout's ``-r`` hides: ``make layout`` returned 0 and wrote no quad_core.gds, and the next sign-off run reported only a missing file. The script now prints its message and exits with code 1.
+
+**Via left on an empty strap row.** With a copy count that is not a multiple of four, the last pair of a slice row has a row with no copy, and its Via1 to the gate bus stood on no Metal1 (8 V1.c1 errors). The via is now drawn only where a copy is.
+
+**Repairs checked with broken decks.** In a copy of the tree with a subcircuit line that ngspice cannot resolve added to benches/powerup.sp, ``make powerup`` stopped with exit 2 after the run's error. With the same line in the bias block and the comparator, ``make crossings`` wrote its page with 25 of 25 runs failed and stopped with exit 2.
+
 Simulation
 ----------
 

@@ -10,7 +10,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-CONTROL_V = [0.0, 0.3, 0.6, 0.9, 1.2]
+POINTS = 13
 CORNERS = ["slow", "tt", "fast"]
 
 
@@ -28,12 +28,14 @@ def curves(path):
 
 
 def tune_frequencies(log):
-    """Frequency at each control point, from a tune bench's log."""
+    """vtune and frequency at each control point, from a tune bench's log."""
     print(f"reading {log}", file=sys.stderr)
-    frequency = [float(value) for value in re.findall(r"(?m)^f_ghz = (\S+)$", Path(log).read_text())]
-    if len(frequency) != len(CONTROL_V):
-        raise SystemExit(f"{log}: expected {len(CONTROL_V)} control points")
-    return frequency
+    text = Path(log).read_text()
+    control = [float(value) for value in re.findall(r"(?m)^vtune_v = (\S+)$", text)]
+    frequency = [float(value) for value in re.findall(r"(?m)^f_ghz = (\S+)$", text)]
+    if len(frequency) != POINTS or len(control) != POINTS:
+        raise SystemExit(f"{log}: expected {POINTS} control points")
+    return control, frequency
 
 
 def plot_frequency(run_folder, schematic_folder, output):
@@ -45,8 +47,8 @@ def plot_frequency(run_folder, schematic_folder, output):
     figure, axis = plt.subplots(figsize=(5, 3.4))
     voltage, frequency = zip(*model["f_model_ghz_vs_vtune_v"])
     axis.plot(voltage, frequency, "-", label="model")
-    axis.plot(CONTROL_V, extracted, "o", label="transistors, extracted core")
-    axis.plot(CONTROL_V, schematic, "s", markerfacecolor="none", label="transistors, schematic")
+    axis.plot(*extracted, "o", label="transistors, extracted core")
+    axis.plot(*schematic, "s", markerfacecolor="none", label="transistors, schematic core at its own band")
     axis.axhspan(9.7, 10.3, color="0.9")
     axis.set_xlabel("vtune (V)")
     axis.set_ylabel("frequency (GHz)")
