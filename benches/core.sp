@@ -50,8 +50,9 @@ inoiseqp q_p 0 dc 0 trrandom(2 50p 0 1.0u 0)
 inoiseqn q_n 0 dc 0 trrandom(2 50p 0 1.0u 0)
 
 * 100 Mohm from every node to ground helps the saturated full-scale start-up past timestep
-* failures; it is 10 nA at 1 V, nothing beside the tank
-.option method=trap reltol=1e-3 rshunt=1e8
+* failures; it is 10 nA at 1 V, nothing beside the tank. Breakpoints within 10 fs of the time
+* reached are dropped (minbreak), because a step of a few fs onto one stalls an HBT in saturation
+.option method=trap reltol=1e-3 rshunt=1e8 minbreak=1e-14
 .save v(i_p) v(i_n) v(q_p) v(q_n)
 .tran 2p 30n 0 2p
 

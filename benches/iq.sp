@@ -22,8 +22,9 @@ xdut vdd 0 vref vtune band0 band1 band2 band3 b0 b1 b2 b3 b4 vpk vrep
 + i_outp i_outn q_outp q_outn i_p i_n q_p q_n qvco_analog
 
 * 100 Mohm from every node to ground helps the saturated full-scale start-up past timestep
-* failures; it is 10 nA at 1 V, nothing beside the tank
-.option method=trap reltol=1e-3 rshunt=1e8
+* failures; it is 10 nA at 1 V, nothing beside the tank. Breakpoints within 10 fs of the time
+* reached are dropped (minbreak), because a step of a few fs onto one stalls an HBT in saturation
+.option method=trap reltol=1e-3 rshunt=1e8 minbreak=1e-14
 .save v(i_outp) v(i_outn) v(q_outp) v(q_outn)
 .tran 2p 20n 0 2p
 

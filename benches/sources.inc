@@ -39,8 +39,9 @@ ikicki i_p i_n pwl(0 0 {t_enable+0.335n} 0 {t_enable+0.345n} 200u {t_enable+0.35
 * 50 ps steps. The rms of 1.0 uA includes the hold's loss of 4 dB at 10 GHz. Shorter steps
 * put a breakpoint every few timesteps and stalled ngspice in the saturated full-scale start-up.
 * A deck sets t_noise, the start of the steps. A step on the end of a clock edge can make two
-* breakpoints a rounding error apart, where ngspice stops with a timestep of 2.5e-24 s; the
-* power-up deck met one, and starts its steps 17 ps late, off the 5 ps grid of the other corners.
+* breakpoints a rounding error apart, and a step can end a few fs before a breakpoint; ngspice
+* then stopped with a timestep of 2.5e-24 s. Every deck drops breakpoints within 10 fs of the time
+* reached (minbreak), and the power-up deck starts its steps off the clock's 5 ps grid as well.
 inoiseip i_p 0 dc 0 trrandom(2 50p {t_noise} 1.0u 0)
 inoisein i_n 0 dc 0 trrandom(2 50p {t_noise} 1.0u 0)
 inoiseqp q_p 0 dc 0 trrandom(2 50p {t_noise} 1.0u 0)

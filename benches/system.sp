@@ -13,8 +13,9 @@ xdut vdd 0 vref vtune band0 band1 band2 band3 clk en code0 code1 code2 code3 cod
 + i_outp i_outn q_outp q_outn i_p i_n q_p q_n qvco
 
 * 100 Mohm from every node to ground helps the saturated full-scale start-up past timestep
-* failures; it is 10 nA at 1 V, nothing beside the tank
-.option method=trap reltol=1e-3 rshunt=1e8
+* failures; it is 10 nA at 1 V, nothing beside the tank. Breakpoints within 10 fs of the time
+* reached are dropped (minbreak), because a step of a few fs onto one stalls an HBT in saturation
+.option method=trap reltol=1e-3 rshunt=1e8 minbreak=1e-14
 .save v(i_p) v(i_n) v(q_p) v(q_n) v(i_outp) v(i_outn) v(q_outp) v(q_outn) v(en) i(vsupply)
 .save v(xdut.xana.ti_sw) v(xdut.xana.ti_cpl) v(xdut.xana.tq_sw) v(xdut.xana.tq_cpl)
 .save v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4)

@@ -105,6 +105,8 @@ Simulation
 
 **Timestep collapse at ss, 1.08 V, 0 °C.** With rshunt=1e9, the system and tune benches at ss MOS, 1.08 V, 0 °C with typical passives and HBTs (the cold_slow crossing) stopped with "timestep too small" at 18.05 ns in the same switching HBT. In development runs of the failing deck to 19 ns, rshunt=1e8, rshunt=1e7 and gmin=1e-10 each got past 18.05 ns, and rshunt=1e9 with itl4=100 did not. Gear integration and xmu=0.4 finished the whole 100 ns run too, but gave held codes of 13 (gear) and 16 (xmu=0.4) on the same deck. Both damp a resonance numerically, xmu=0.4 by several per cent a cycle at 2 ps steps, so neither was taken, and the decks went to rshunt=1e8 (10 nA at 1 V from each node). The power-up run at the slow corner then stopped at 1013.05 ns, 2.35 ns after ``en``, with rshunt=1e9, 1e8 and 1e7, with gmin=1e-10, with abstol=1e-10 and chgtol=1e-13, and with gear integration, always at the same instant and always with a step of 2.5e-24 s. Cause: both failures sit at the end of a falling clock edge, which is also a multiple of the noise sources' 50 ps steps. The two sources set breakpoints a rounding error apart, and ngspice cut the step to nothing between them; the options above only changed whether a given run happened to meet such a pair during the start-up. With the noise steps started 17 ps late, off the 5 ps grid of every other source's corner, the deck that failed at 18.05 ns with rshunt=1e9 ran past it, and the power-up run finished. The same offset in every deck then stopped the core bench at the fast corner with a step of 2.5e-24 s at its final time, 30 ns, where the 2 ps steps no longer met the end exactly; it finished with the noise on the 50 ps grid or with the run 5 ps longer. Fix: each deck sets the noise's start, ``t_noise``. The power-up deck starts it at 17 ps; every bench of CI keeps it at zero, as in the runs that CI has passed, and keeps rshunt=1e8. The margin stays thin, and a deck that stops with a step of 2.5e-24 s should first be read for coinciding breakpoints.
 
+**Timestep collapse a femtosecond before a breakpoint.** With the tuning network on the extracted core, the tune bench's search at the fast corner (band 9) stopped at 10.3 ns with a step of 2.5e-24 s in a switching HBT during the full-scale start-up (a development run of the whole sign-off). The last accepted time was 10.29999895 ns, 1.05 fs before the noise sources' step at 10.3 ns, and no other source has a corner there. ngspice then cut its step to reach that breakpoint, the HBT's iteration failed at a step of about a femtosecond after steps of about 0.9 ps, and every further cut failed too. A 14 ns run of the same deck failed at the same instant again; with ``minbreak=1e-14``, which drops any breakpoint within 10 fs of the time reached, it ran through in 83 s of CPU (development runs on the failing deck). Fix: every transient deck sets minbreak=1e-14. A noise step or clock corner then lands at most 10 fs off, against steps of about 1 ps.
+
 **CI over its CPU budget.** The whole CI run on the extracted core took 17380 s of user CPU (290 CPU-minutes, 50 minutes of wall time on 8 cores) against the budget of 180 CPU-minutes. The bit drivers, the buffers and the extracted wiring had made every whole-circuit nanosecond dearer, and the iq bench, the code bench's five static runs and the tune bench's sweep all simulated the comparator and the interface cells, which hold about three quarters of the MOS devices but do nothing at a held code. Fix, with no sample or corner cut: the benches at a held code (iq, the code bench's static runs and the tune bench's sweep) now run ``qvco_analog``, the oscillator with its detector and buffers, with the code put straight onto the DAC bits at enable; the code and tune benches stop their search at 73 ns, just after the code is held at 70.5 ns; the static runs last 16 ns and the sweep's points 13 ns, read over their last 5 ns, and the iq bench 20 ns, read from 12 ns. The detector bench moved from gear integration at reltol=1e-4 to trapezoidal at 1e-3, which gave the same trip (0.39616 V against 0.39617 V) in 31 s of CPU against 48 s; the dac bench stays on gear, since its settling figure moved from 19.1 ns to 23.6 ns under the same change. In runs at tt (``signoff sim signoff/qvco.toml BENCH --corner tt --samples 0``, user CPU) the iq bench went from 74 s to 27 s, the code bench from 564 s to 261 s and the tune bench from 464 s to 267 s. Their figures moved by less than 1 mV and 0.3 MHz (held code 11, error 0 LSB, band 9.176 to 10.940 GHz), and the I/Q error from 0.019 to 0.029 degrees.
 
 **First planted fault crashed.** The first fault reversed the coupling into core Q. The cores then start in the other sequence, and ngspice stopped at 17.5 ns with the same timestep failure, which the fault check cannot count as a catch. The planted fault now swaps the Q buffer's outputs, a wiring slip that reverses the sequence at the outputs while the cores run as in the nominal circuit.

@@ -119,8 +119,10 @@ def run_and_write(stop_ns, saved, data):
     lets = "\n".join(f"let {name} = {vector}" for name, vector in saved.items())
     vectors = " ".join(saved.values())
     return f"""
-* 100 Mohm from every node to ground helps the saturated full-scale start-up past timestep failures
-.option method=trap reltol=1e-3 rshunt=1e8
+* 100 Mohm from every node to ground helps the saturated full-scale start-up past timestep failures;
+* breakpoints within 10 fs of the time reached are dropped, because a step of a few fs onto one stalls
+* an HBT in saturation
+.option method=trap reltol=1e-3 rshunt=1e8 minbreak=1e-14
 .save {vectors}
 .tran 2p {stop_ns}n 0 2p
 .control
