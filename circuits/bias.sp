@@ -43,8 +43,9 @@ xbase_decouple vbase vdd cap_cmim w=50u l=50u
 * near 66 kHz: above the pole the tap's noise is the filter resistor's current into the capacitor,
 * so the larger resistor, not a larger capacitor, lowers it (the phase-noise estimate's tap term fell
 * by 2.7 dB at the fast corner from 120 kohm). The slices' gate leakage, at most about 5 nA a tap at
-* 85 C with the slices inverted, drops about 1 mV across it. The 2.4 us time constant sets the wait
-* from a valid vref to en (datasheet, port table).
+* 85 C with the slices inverted, drops about 1 mV across it. The time constant, 2.4 us at 27 C and
+* about three times that at the slow corner, where rhigh is cold and high, sets the wait from a valid
+* vref to en (datasheet, port table).
 xladder4 vref ladder3 vss rhigh w=0.5u l=9.2u
 xladder3 ladder3 ladder2 vss rhigh w=0.5u l=9.2u
 xladder2 ladder2 ladder1 vss rhigh w=0.5u l=9.2u

@@ -77,13 +77,14 @@ def logic_fragment(folder):
     return project_file("benches/logic.inc").replace("$ROOT/build/rtl/amp_cal.vvp", "./amp_cal.vvp")
 
 
-def deck(folder, name, body, vtune=TRIM_VTUNE, band=None):
+def deck(folder, name, body, vtune=TRIM_VTUNE, band=None, netlist=None):
     """Write a deck from the sign-off header and netlist, the top level, the sources and a body.
 
-    With no band, the body must drive the band inputs itself.
+    With no band, the body must drive the band inputs itself. A netlist given here replaces the
+    sign-off's.
     """
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    netlist = Path(netlist or os.environ["SIGNOFF_NETLIST"]).resolve()
     sources = project_file("benches/sources.inc")
     parts = [
         f"* {name}",
@@ -101,6 +102,41 @@ def deck(folder, name, body, vtune=TRIM_VTUNE, band=None):
     path = folder / f"{name}.sp"
     path.write_text("\n".join(parts) + "\n")
     return path
+
+
+# Copies by m on the kit's MOS line share one draw of the length and width offsets, while in the
+# layout every copy is its own device with its own offsets. The kit already scales the threshold
+# and mobility terms with m, so a mismatch run gives each such line a wrapper that cuts the offsets'
+# spread by the square root of the copy count, the spread of the copies' mean. That is the first-order
+# effect of separate instances, at the CPU cost of one.
+COPIES_WRAPPER = """
+.param kit_nmos_dl_mm={sg13g2_lv_nmos_dl_mm} kit_nmos_dw_mm={sg13g2_lv_nmos_dw_mm}
+.subckt mos_copies d g s b w=1u l=0.18u ng=1 copies=1 ad=0 as=0 pd=0 ps=0 rfmode=1 pre_layout=0
+.param sg13g2_lv_nmos_dl_mm={kit_nmos_dl_mm/sqrt(copies)}
+.param sg13g2_lv_nmos_dw_mm={kit_nmos_dw_mm/sqrt(copies)}
+xdevice d g s b sg13_lv_nmos w={w} l={l} ng={ng} m={copies} ad={ad} as={as} pd={pd} ps={ps} rfmode={rfmode} pre_layout={pre_layout}
+.ends mos_copies
+"""
+COPIES_PARAMETERS = {"w", "l", "ng", "m", "ad", "as", "pd", "ps", "rfmode", "pre_layout"}
+
+
+def separate_copy_offsets(text):
+    """Put every sg13_lv_nmos line with copies (m above 1) on the mos_copies wrapper; returns the text and the count."""
+    lines = []
+    count = 0
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0][0] in "xX" and words[5].lower() == "sg13_lv_nmos":
+            parameters = dict(word.lower().split("=", 1) for word in words[6:])
+            if int(float(parameters.get("m", "1"))) > 1:
+                unknown = set(parameters) - COPIES_PARAMETERS
+                if unknown:
+                    raise measure.MeasureError(f"copies of {words[0]} carry parameters the wrapper does not pass: {sorted(unknown)}")
+                parameters["copies"] = parameters.pop("m")
+                line = " ".join(words[:5] + ["mos_copies"] + [f"{key}={value}" for key, value in parameters.items()])
+                count += 1
+        lines.append(line)
+    return "\n".join(lines) + "\n", count
 
 
 def simulate(bench, folder, path):
