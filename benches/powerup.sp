@@ -3,11 +3,12 @@
 .include next_stage.sp
 .include logic.inc
 
-* Supplies valid at 10 ns, en 15 us later at a clock edge plus 0.2 ns: the varactor taps' filters
-* (240 kohm and 10 pF, 2.4 us) bring every tap within 5 mV of its level in about 13 us. The tank
+* Supplies valid at 10 ns, en 45 us later at a clock edge plus 0.2 ns: the varactor taps' filters
+* (rhigh of 240 kohm at 27 C, about twice that cold at wcs, and 10 pF) bring the lowest tap within
+* 5 mV of its level in about 40 us at the slow corner, where it was 15 % short after 15 us. The tank
 * noise steps start 0.983 ns before en, off the clock's 5 ps grid, so that they put no breakpoints
 * into the wait.
-.param t_supply=10n t_enable=15000.7n t_noise=14999.717n band=8
+.param t_supply=10n t_enable=45000.7n t_noise=44999.717n band=8
 .include sources.inc
 
 * varactor control through 1 kohm
@@ -29,16 +30,16 @@ xdut vdd 0 vref vtune band0 band1 band2 band3 clk en code0 code1 code2 code3 cod
 .save v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4)
 .save v(xdut.xana.xbufi.base_p) v(xdut.xana.xbufi.base_n) v(xdut.xana.xbufq.base_p) v(xdut.xana.xbufq.base_n)
 .save v(xdut.xana.nbias) v(xdut.xana.tap1) v(xdut.xana.tap4)
-.tran 2p 15082n 15000n 100p
+.tran 2p 45082n 45000n 100p
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-meas tran nbias_before_enable find v(xdut.xana.nbias) at=15000.5n
+meas tran nbias_before_enable find v(xdut.xana.nbias) at=45000.5n
 echo "nbias_v = $&nbias_before_enable"
-meas tran tap1_before_enable find v(xdut.xana.tap1) at=15000.5n
-meas tran tap4_before_enable find v(xdut.xana.tap4) at=15000.5n
+meas tran tap1_before_enable find v(xdut.xana.tap1) at=45000.5n
+meas tran tap4_before_enable find v(xdut.xana.tap4) at=45000.5n
 echo "tap1_v = $&tap1_before_enable"
 echo "tap4_v = $&tap4_before_enable"
 let ip = v(i_p)
