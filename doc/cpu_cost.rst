@@ -1,69 +1,50 @@
 CPU cost
 ========
 
-Every bench runs one ngspice thread a simulation. The table gives the user CPU time of one run of each bench at the typical corner, measured with ``/usr/bin/time`` around ``signoff sim signoff/qvco.toml BENCH --corner tt --samples 0`` (``signoff/core.toml`` for the core bench) on the 8-core development machine, with other runs sharing it. The times include the tool's own work and the measurement scripts. The quadrature core and the tail DAC are simulated from their extracted netlists with the fingers merged. The times of the system, code, tune, iq, detector, dac and core benches were measured on commit 92fe4c9, before the tank load, and those of the model, rtl and flow benches in development runs on the present circuit.
+Every bench runs one ngspice thread a simulation. The Makefile prints the user CPU time of each sign-off run, and the budget of 180 CPU-minutes counts the simulation, that is both sign-off runs.
+
+The whole run of ``.ci/run`` on a clean clone of commit 93e02c4, with an empty HOME, on the 8-core development machine, took 12225 s of user CPU and 2888 s of wall time. ``signoff run signoff/qvco.toml`` took 11973 s of user CPU (199.6 CPU-minutes) and 2777 s of wall time, and ``signoff run signoff/core.toml`` 230 s of user CPU and 88 s of wall time, with DRC, LVS and extraction of both drawn cells. Together that is 203 CPU-minutes of simulation, over the budget of 180, and the item is open in signoff/pending. That run ended SIGNOFF FAIL for qvco.toml only because the planted fault taps_from_vdd no longer applied to the bias block, whose comment it carried as context; the patch was regenerated afterwards and checked with ``git apply --check``, and the whole run was not repeated. A power-up run (one thread) and a tune run on the schematic core shared the machine during part of that run, which raises the CPU time of every run a little: alone, one sample of the iq bench took 45 s of user CPU against 51 s with the machine full.
+
+The table gives each bench's share of the whole circuit's spec check, from the elapsed time of each run folder in a development run of the whole sign-off on commit ef44e97, in which every run was single-threaded and shared the same full machine. Its spec check took 1698 s of wall time and its fault check, which runs the rows that the four planted faults break (the system bench at tt, the model bench and the pushing bench at three corners, and the logic bench), 833 s.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Simulated
-     - CPU time of one run
      - Runs in CI
-     - CPU time in CI, estimated from the run at tt
-   * - system
-     - 100 ns, whole circuit with the logic in Icarus
-     - 265 s
-     - 3 corners, and once more for the planted fault
-     - 17.7 min
+     - Share of the spec check
    * - code
-     - the search to 73 ns on the whole circuit, then five runs of 16 ns at fixed codes on the oscillator, detector and buffers alone
-     - 261 s
+     - band search (six bands, 40 ns on the oscillator, detector and buffers alone), the search to 73 ns on the whole circuit, then five runs of 16 ns at fixed codes on the oscillator alone
      - 3 corners
-     - 13.1 min
+     - 28 %
    * - tune
-     - the search to 73 ns on the whole circuit, then a 71 ns sweep of five control points at the held code on the oscillator, detector and buffers alone
-     - 267 s
+     - band search, the search to 73 ns, then a sweep of 13 control points 6 ns apart at the held code and band
      - 3 corners
-     - 13.4 min
-   * - iq
-     - 20 ns at code 12 on the oscillator, detector and buffers alone
-     - 27 s
-     - 20 mismatch samples at tt
-     - 9.0 min
+     - 25 %
+   * - system
+     - 86 ns, whole circuit with the logic in Icarus
+     - 3 corners, and once more for a planted fault
+     - 22 %
+   * - model
+     - slice, tank, operating-point and noise runs, and at tt the band search, the search and a sweep of five points
+     - 3 corners, and three more for a planted fault
+     - 13 %
    * - detector
      - 62 ns, detector and comparator with a searched amplitude
-     - 31 s
      - 3 corners and 20 mismatch samples at tt
-     - 11.9 min
-   * - dac
-     - two step transients of the tail DAC and bias, gear integration
-     - 44 s
-     - 3 corners
-     - 2.2 min
-   * - core
-     - 30 ns of both drawn cores, their tanks and the drawn DAC at a fixed code
-     - 30 s
-     - 3 corners (signoff/core.toml)
-     - 1.5 min
-   * - model
-     - varactor, tank, operating-point and noise runs, and at tt the search to 73 ns on the whole circuit and a 71 ns sweep at the held code
-     - 295 s at tt, 6 s slow, 10 s fast
-     - 3 corners, and three more for the planted tank-load fault
-     - 10.4 min
-   * - rtl
-     - the logic testbench and reset test in Icarus
-     - 0.5 s
-     - once
-     - 0.0 min
-   * - flow
-     - the OpenROAD flow of amp_cal and two single-corner timing runs, two threads
-     - 67 s user and 17 s system
-     - once
-     - 1.4 min
+     - 5 %
+   * - iq
+     - 20 ns at code 12 on the oscillator, detector and buffers alone
+     - 20 mismatch samples at tt
+     - 4 %
+   * - pushing
+     - three runs of 20 ns at the supply and 5 % either side
+     - 3 corners, and three more for a planted fault
+     - 3 %
+   * - dac, flow, rtl
+     - the tail DAC's step transients, the OpenROAD flow of amp_cal, the logic testbench
+     - 3 corners, once, once
+     - under 1 %
 
-The estimates add up to about 82 CPU-minutes. The whole run of ``.ci/run`` on a clean clone of commit ccbf31b, with an empty HOME, on the same 8-core machine, took 5155 s of user CPU and 52 s of system CPU (87 CPU-minutes against the budget of 180), and 1011 s of wall time. ``signoff run signoff/qvco.toml`` took 5031 s of user CPU and 958 s of wall time, of which its spec check took 645 s and its fault check 312 s; ``signoff run signoff/core.toml`` took 103 s of user CPU and 34 s of wall time, with DRC, LVS and extraction of both drawn cells. The installs and the measurement tests took the rest. In that run the flow bench ran the whole flow and then stopped on a key that the flow's final report repeats. The whole run on commit 53ae2cc, with the corrected reader, took 5306 s of user CPU and 53 s of system CPU (89 CPU-minutes) and 1017 s of wall time. The Makefile prints the CPU time of each sign-off run. On a 2-core machine the same CPU time would take about 45 minutes.
-
-The run on commit 92fe4c9, before the model, the logic's benches and the tank load, took 4101 s of user CPU (69 CPU-minutes) and 881 s of wall time. An earlier run, on the first drawn core, took 17380 s of user CPU (290 CPU-minutes) and 50 minutes of wall time. The design notes (Simulation, CI over its CPU budget) give the cause and the fix, with no sample count or corner cut.
-
-The whole-circuit transient costs about 2.6 s of CPU for each simulated nanosecond, with 2 ps steps and trapezoidal integration, and the oscillator with its detector and buffers alone about 1.2 s, because the comparator and the interface cells hold about three quarters of the MOS devices. ngspice's own accounting of a 10 ns run puts over 80 % of the time in loading the matrix, that is in evaluating the device models.
+The whole circuit costs about 6 s of CPU a simulated nanosecond with the tuning network, against 2.6 s before it, and the oscillator with its detector and buffers alone about 2.3 s, against 1.2 s. The slices and band switches in the PDK's RF mode account for about a quarter of the latter: the iq deck took 45 s with them, 37 s with the slices in the quasi-static mode and 33 s with every MOS in it (development runs). Written out as separate instances, the slices and switches would make the iq deck 6 times slower (310 s), which is why each slice is copies by m and the iq bench gives the copies their own offsets instead (design notes, I/Q error under mismatch with the tuning network). Most of the rest is the searches on the whole circuit, whose comparator and interface cells hold more than half of the MOS devices.

@@ -82,6 +82,42 @@ Tuning network
 
 On the extracted core the estimate is −97.9, −97.7 and −97.5 dBc/Hz at tt, slow and fast (development runs of the model bench on the extracted core of commit 9a7f08d): the drawn coupling path lags by 61 degrees at tt against 49 on the schematic, and the noise factor is 9.8 against 14.2.
 
+**Sizing of the slices.** With taps no higher than vref, a slice inverts only while vtune is below its tap less its threshold, so the span over which the slices move the frequency is about 0 to 0.7 V at the slow corner and 0.1 to 0.9 V at the fast corner, where the thresholds are lowest (tune bench). The bank takes the corner spread, so the slices need only the band's 6.2 % plus 1 % of margin at each end plus the largest bank step, about 9 % in all, and were sized for about 12 % at tt so that the slow and fast corners, whose knees sit about 0.1 V apart, keep that range on both sides of one trim voltage. Their gain at the trim, about 1.7 GHz/V, sets the tuning network's noise: each slice's share of it times the noise voltage of its tap and of its 10 kΩ gate resistor. The gate resistor also loads the tank, by roughly R·((Cc + Cs)/Cc)², about 16 kΩ for each slice behind its coupling capacitor, or about 5 % of the tank's loss for the four slices of a node. 10 kΩ puts the gate pole near 40 MHz, above the loop's bandwidth and well below the carrier. The trim at 0.37 V lies near the middle of the span that all three corners share.
+
+**Tank feeds.** The tank model first joined the core's pins straight to the spiral. About 60 µm of 6 µm TopMetal2 a side must run from the tank pins, about 60 µm apart, to a spiral about 150 µm across. At 0.8 pH/µm that is 48 pH, and its resistance with the skin effect at 10 GHz about 0.2 Ω a side. Both are now in the inductor's model as an estimate, with the feeds' mutual coupling left out, which errs toward a lower band. The 96 pH in series with 0.6 nH lowers the frequency by about 7 % at a fixed capacitance, and the bands are centred with them in place. The wiring block keeps only the feeds' 3 fF a side to the substrate.
+
+**Tank load removed.** The 420 Ω rppd across each tank held the amplitude within the row over the old control range, but halved the loaded Q. With the RF varactors it pushed the phase-noise estimate over its limit, and taking it off gained 1.3 dB at tt and 1.5 dB at the fast corner, partly because the held code fell from 18 to 14 (the first change in the list above). The tank now carries no resistive load. With the band bank the varactor covers only about 11 % of range, so the amplitude moves less over the control range than it did over the old 17 % band, but it still grows with the frequency squared through the inductor's series loss.
+
+**I/Q error under mismatch with the tuning network.** The first sign-off run of the tuning network gave 7.75 degrees for the I/Q error over the 20 fixed-seed samples (mean plus three sigmas, against at most 5; development run of the whole sign-off on commit ef44e97). The slices and the bank switches are copies by m on one kit line. The kit scales the threshold and mobility offsets with m, but draws the length and width offsets (2 nm and 4 nm sigma) once for the whole line, while in the layout every copy is its own device with its own offsets. Sample 3 gave 5.83 degrees with the shared offsets and 1.65 degrees with every copy written out as its own instance, which took 310 s of CPU against 51 s (development runs). The iq bench is now a command that, in a mismatch run, puts every MOS line with copies on a wrapper (``mos_copies`` in qvco/decks.py) whose length and width offsets have their sigma divided by the square root of the copy count, the spread of the copies' mean. That is the first-order effect of separate instances at the cost of one. With it the row gives 5.81 degrees (the absolute errors' mean 1.9 degrees, sigma 1.3 degrees, lags from 85.6 to 92.9 degrees; ``signoff sim signoff/qvco.toml iq --corner tt`` on commit ef10920). The row was met at 4.82 degrees with the tank load, whose lower Q hid part of the mismatch.
+
+The same 20 seeds were then run with mismatch on one device class alone (development runs of the iq deck, every other device with mm_ok=0). The lag's sigma was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Class
+     - Lag sigma, degrees
+   * - HBTs of the core
+     - 1.54
+   * - CML buffers
+     - 0.84
+   * - varactor slices
+     - 0.34
+   * - peak detector and its dummy
+     - 0.33
+   * - rppd and rhigh of the core
+     - 0.24
+   * - cap_cmim of the core
+     - 0.23
+   * - tail DAC
+     - 0.21
+   * - bias block
+     - 0.17
+   * - band switches
+     - 0.17
+
+About 0.17 degrees of each is the tank noise sources, whose steps change with the seed. Turning one class off in a single sample did not give additive shares, because the kit's remaining draws then change, so only these class-alone runs are used. Three attempts were run on the 20 seeds (development runs, same decks): the coupling tail current raised by 25 % and by 50 % gave 5.36 and 4.99 degrees, two input devices a side in each CML buffer instead of four gave 5.65 degrees, and 1.5 kΩ across each tank gave 7.07 degrees, because the held code then leaves a lower swing and the coupling phase moves. None was kept: the larger coupling current meets the row with no margin, needs the DAC redrawn and costs supply current and phase noise, and the other two made the error larger. The row stays open. The core's HBTs set most of it, through their capacitance on the tanks and through the coupling lag, which their base-emitter capacitance sets with the 1.2 kΩ resistors.
+
 **Band top short at the slow corner.** With the trim at vtune 0.4 V the slices' knees sit about 0.1 V lower at the slow corner than at the fast one (the tap less the slice's Vth), so at the slow corner only 3.6 % of range lay above the trim, against the 4.4 % that 1 % margin at 10.3 GHz needs once the band step is counted; the chosen band had 0.8 % of margin at the top (model bench on the extracted core). Larger slices added only 0.4 % there, because the lower slices have all passed their knees by 0.4 V at the slow corner. Fix: the trim moves to 0.37 V, and the slices are 16, 13, 13 and 26 copies, the top one largest. The model then gives 5.8 and 6.0 % of range below and above the trim at tt, 6.7 and 4.7 % at the slow corner and 4.6 and 7.5 % at the fast corner (same runs).
 
 **Band position without a fixed capacitor.** The first cut of the smaller slices carried a differential cap_cmim across each tank to hold the band's position. On the extracted core each 19 fF of it moved the band by about 2.8 % (0.15 % a femtofarad), and the final slice sizes with the trim at 0.37 V put the typical corner at band 8 with none, so it was taken out (model bench on the extracted core).
@@ -123,7 +159,9 @@ Tail DAC and bias
 
 **Settling hidden by the wrong reference.** The first DAC bench took the current 5 ns after a step as its final value and showed 2 ns of settling. The nbias disturbance recovers with C/gm of about 50 ns, so the bench now measures against each code's static current. A step that turns units off is still 1.2 to 2.1 % low after one 5 ns trial, about 0.3 LSB of amplitude.
 
-**Power-up time.** A development deck of the bias block at the slow corner, with vdd and vref ramped together in 10 ns, brings nbias within 1 % of its final value 0.51 µs after the supply is valid (0.41 µs at tt). The 59 pF reservoir sets this, about 60 ns for each of its eight plates. The port table therefore asks for 1 µs between valid supplies and ``en``. The whole circuit was then run from the ramp (``make powerup`` on commit a10cab7: slow corner, extracted core, vdd and vref valid at 10 ns, ``en`` at 1010.7 ns). Just before ``en``, nbias is 0.56682 V, against 0.56683 V in a development operating-point run of the same deck with the supplies held. The search that follows holds code 15 and settles in 37.03 ns, with an amplitude of 0.407 V, a lag of 89.97 degrees, 6.31 mA and a peak collector-emitter voltage of 1.365 V, the figures of the slow system bench, which starts from the operating point. Before ``en`` the circuit draws 2.42 mA. That run predates the tank load and was not repeated, and the bias block has not changed since.
+**Power-up time.** A development deck of the bias block at the slow corner, with vdd and vref ramped together in 10 ns, brings nbias within 1 % of its final value 0.51 µs after the supply is valid (0.41 µs at tt). The 59 pF reservoir sets this, about 60 ns for each of its eight plates. The port table therefore asks for 1 µs between valid supplies and ``en``. The whole circuit was then run from the ramp (``make powerup`` on commit a10cab7: slow corner, extracted core, vdd and vref valid at 10 ns, ``en`` at 1010.7 ns). Just before ``en``, nbias is 0.56682 V, against 0.56683 V in a development operating-point run of the same deck with the supplies held. The search that follows holds code 15 and settles in 37.03 ns, with an amplitude of 0.407 V, a lag of 89.97 degrees, 6.31 mA and a peak collector-emitter voltage of 1.365 V, the figures of the slow system bench, which starts from the operating point. Before ``en`` the circuit draws 2.42 mA. That run predates the tank load and the tuning network.
+
+**Varactor taps slow at the cold corner.** The tap filters (240 kΩ of rhigh and 10 pF a tap, 2.4 µs at 27 °C) first set the wait before ``en`` at 15 µs. In the power-up run with ``en`` 15 µs after the supplies (``make powerup`` on commit ef44e97, slow corner), tap 1 was 0.467 V and tap 4 0.910 V at ``en``, against 0.548 V and 1.000 V in an operating-point run of the same circuit. At wcs and 0 °C the rhigh filters are about twice their 27 °C value: a development deck of the bias block alone, with 2 pF on each tap for its gates, reaches 92 % of tap 1 at 15 µs, a time constant of about 6 µs, and in the whole circuit it is about 8 µs. The trim in that run was still that of the settled system bench (code 16 and 0.407 V against code 16 and 0.405 V, settled in 45.6 ns), but the frequency was 9.955 GHz against 9.917 GHz and would drift down by 0.4 % as the taps settle. The port table now asks for 45 µs between valid supplies and ``en``, and the power-up deck raises ``en`` there. That run (``make powerup`` on commit 93e02c4) did not finish within the bench's 120-minute limit, so the 45 µs rests on the bias block's settling above and is not yet checked on the whole circuit.
 
 **Mirror length mismatch.** A bias mirror left at L = 0.5 µm, after the DAC moved to L = 0.3 µm, tripled the detector bias current and pulled vbase down by more than 100 mV. Fix: the mirror takes the DAC's channel length.
 
@@ -138,7 +176,7 @@ Logic and cosimulation
 
 **Trial timing 0.1 ns late.** The clock buffer, the bridges, the cosimulation and the and-gates add 0.21 ns at tt and 0.29 ns at the slow corner, more than the 0.2 ns from a clock edge to ``en`` in the benches. The MSB trial therefore reaches the DAC 15.01 ns after ``en`` (15.09 ns slow) and the held code 65.01 to 65.03 ns after it, against 15 ns and 65 ns in the architecture's table. The 80 ns settling limit keeps its margin.
 
-**Flow report with repeated keys.** A test of the flow bench's reader asked that a repeated key in a JSON report fail, and the reader was changed to reject any repeat. The flow's own final report repeats its power and area keys, once for each corner and fill state, so the whole CI run of commit ccbf31b stopped the flow bench after a clean flow. Fix: the reader rejects a repeat only of the keys that it reads (the two worst slacks and the router's violation count), and the test case of the final report now carries the repeated power and area keys.
+**Flow report with repeated keys.** A test of the flow bench's reader asked that a repeated key in a JSON report fail, and the reader was changed to reject any repeat. The flow's own final report repeats its power and area keys, once for each corner and fill state, so the whole CI run of commit ccbf31b stopped the flow bench after a clean flow. Fix: the reader rejects a repeat only of the keys that it reads (the two worst slacks and the router's violation count), and the test case of the final report now carries the repeated power and area keys. The whole CI run of commit 53ae2cc, with the corrected reader, printed the same slacks (0.331 and 0.955 ns of setup, 0.246 and 0.075 ns of hold) and gave every other figure of the datasheet of that time unchanged.
 
 Detector and comparator
 -----------------------
@@ -157,6 +195,8 @@ Crossings
 ---------
 
 ``make crossings`` runs the dac, detector, iq, system and tune benches once at each of five crossings with ``signoff sim benches/offline.toml BENCH --corner CROSSING --samples 0``, with the drawn cells extracted, and writes the page Corner crossings from its logs. Its first whole run stopped in the system and tune benches at ss, 1.08 V, 0 °C with typical passives (the timestep note under Simulation). After that fix all 25 runs finished. That run, on commit 632791b, had every system row met at every crossing, and only the amplitude over the control range missed, up to 0.64 V at ff, 1.32 V, 0 °C. The run after the tank load and the trim at 0.75 V (``make crossings`` on commit 962eb21, whose circuits and benches are those of the CI run of commit ccbf31b) finished all 25 runs as well. Every system row is met at every crossing, and the amplitude over the control range now stays within 0.367 to 0.489 V at all five. The band keeps 2.5 % of margin above 10.3 GHz where it is lowest (ff MOS, fast HBTs, wcs passives, 1.32 V, 85 °C: 8.98 to 10.56 GHz) and 2.0 % below 9.7 GHz where it is highest (ss MOS, slow HBTs, bcs passives, 1.08 V, 0 °C: 9.51 to 11.34 GHz). The detector misses at that last crossing. Its bench trips at 0.436 V, 6 mV above the one-LSB window of 0.37 to 0.43 V, because the divider was raised for the new trim point and the bcs resistors move the trip up. The whole circuit there still holds code 26 with 0.446 V after trim. The other crossings trip from 0.386 V to 0.410 V. The peak collector-emitter voltage is highest at ff, 1.32 V, 0 °C with fast HBTs, 1.37 V, and the buffer's base-collector voltage 0.31 V there.
+
+With the tuning network (``make crossings`` on commit ef44e97, with the dac bench run again at every crossing after its bias block was given the tap ports, on commit ef10920), all 25 runs finished. Every system row is met at every crossing: settling 35.8 to 55.7 ns, amplitude 0.400 to 0.469 V, held codes 9 to 14, lags 90.05 to 90.08 degrees and a peak collector-emitter voltage of at most 1.354 V. The detector bench trips from 0.373 V (ff MOS, HBTs bcs, wcs passives, 1.32 V, 85 °C) to 0.426 V (ss MOS, HBTs wcs, bcs passives, 1.08 V, 0 °C), inside 0.37 to 0.43 V at all five, where the last of these tripped at 0.436 V before. The chosen bands and their margins below 9.7 GHz and above 10.3 GHz are in the datasheet's band table. At ss MOS, HBTs wcs, bcs passives, 1.08 V, 0 °C the band reaches only 0.89 % above 10.3 GHz, because the slow MOS put the slices' knees high and the bcs capacitors push the whole band up, so the search takes band 13, whose trim frequency lies nearest 10 GHz but leaves little range above it. It is open in the pending list. With no tank load the amplitude over the control range reaches 0.526 V at ff, 1.32 V, 0 °C.
 
 The table below keeps the single runs made before ``make crossings`` ran whole, with their failures.
 

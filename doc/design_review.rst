@@ -266,7 +266,7 @@ The landing of the drawn core, the model, the logic and the datasheet was read b
    * - U5
      - Nothing shows which mismatch sets the I/Q error.
      - serious
-     - Next stage (the quadrature held under mismatch by class). The slices are separate instances on each node, which the mismatch run draws apart.
+     - A first class table is in the design notes (I/Q error under mismatch with the tuning network); cutting the largest terms is the next stage. The iq bench gives each slice's and bank switch's copies their own length and width offsets, as separate instances would have.
      - ``spec:iq_error_mismatch``
    * - U6
      - The tank feeds carried no inductance.
@@ -281,8 +281,8 @@ The landing of the drawn core, the model, the logic and the datasheet was read b
    * - U8
      - Nothing checks the amplitude when supply or temperature move after the trim.
      - serious
-     - Next stage.
-     - listed in signoff/pending
+     - Next stage (a drift bench that moves supply and temperature after the trim).
+     - none yet
    * - U9
      - ``make powerup`` exited 0 when its run failed.
      - serious
@@ -332,12 +332,12 @@ The plan's tuning network was read by a reviewer who had no part in it, by hand 
      - No slice knee can reach the top of the control range, so the gain is at least 1.1 GHz/V and the usable span moves with Vth.
      - serious
      - The slices, their resistors and the trim's control voltage (0.37 V) are sized from the usable span at the slow and fast corners (design notes, Sizing of the slices), and the port table states the sign and the span.
-     - ``spec:tune_gain``, the band margins of the tune bench, ``spec:phase_noise``
+     - ``spec:tune_gain``, ``spec:tune_margin_low`` and ``spec:tune_margin_high``, ``spec:phase_noise``
    * - P2
      - A 10 % band cannot keep 1 % margin at the slow corner with a 3-bit bank.
      - serious
      - A 4-bit bank of steps of 0.6 to 0.9 % and a band of about 12 % at tt; the tune bench prints the chosen band's margins.
-     - the band margins at every corner and crossing (datasheet, band table)
+     - ``spec:tune_margin_low`` and ``spec:tune_margin_high`` at every corner; the crossings in the datasheet's band table, where one misses with 0.89 % (signoff/pending)
    * - P3
      - At the fast corner the amplitude leaves 0.3 to 0.5 V at the top of a band.
      - serious
