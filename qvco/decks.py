@@ -108,10 +108,11 @@ def deck(folder, name, body, vtune=TRIM_VTUNE, band=None, netlist=None):
 # layout every copy is its own device with its own offsets. The kit already scales the threshold
 # and mobility terms with m, so a mismatch run gives each such line a wrapper that cuts the offsets'
 # spread by the square root of the copy count, the spread of the copies' mean. That is the first-order
-# effect of separate instances, at the CPU cost of one.
+# effect of separate instances, at the CPU cost of one. The wrapper's defaults are the kit line's, so
+# that a parameter left off a line means the same on the wrapper.
 COPIES_WRAPPER = """
 .param kit_nmos_dl_mm={sg13g2_lv_nmos_dl_mm} kit_nmos_dw_mm={sg13g2_lv_nmos_dw_mm}
-.subckt mos_copies d g s b w=1u l=0.18u ng=1 copies=1 ad=0 as=0 pd=0 ps=0 rfmode=1 pre_layout=0
+.subckt mos_copies d g s b w=0.35u l=0.34u ng=1 copies=1 ad=0 as=0 pd=0 ps=0 rfmode=0 pre_layout=1
 .param sg13g2_lv_nmos_dl_mm={kit_nmos_dl_mm/sqrt(copies)}
 .param sg13g2_lv_nmos_dw_mm={kit_nmos_dw_mm/sqrt(copies)}
 xdevice d g s b sg13_lv_nmos w={w} l={l} ng={ng} m={copies} ad={ad} as={as} pd={pd} ps={ps} rfmode={rfmode} pre_layout={pre_layout}
