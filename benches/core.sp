@@ -30,7 +30,7 @@ rcode0 b0 0 50
 rcode1 b1 0 50
 rcode4 b4 0 50
 
-xbias vdd 0 vref nbias nbias_d nbias_b vbase tap1 tap2 tap3 tap4 bias
+xbias vdd 0 vref nbias nbias_d nbias_b vbase tap1 tap2 tap3 tap4 vlow bias
 xdac b0 b1 b2 b3 b4 nbias ti_sw ti_cpl tq_sw tq_cpl 0 tail_dac
 xcore i_p i_n q_p q_n vtune tap1 tap2 tap3 tap4 band0 band1 band2 band3 vbase ti_sw ti_cpl tq_sw tq_cpl 0
 + quad_core

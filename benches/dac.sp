@@ -13,7 +13,7 @@ vcollector vcc 0 {vdd}
 vreference vref_source 0 1.0
 rreference vref_source vref 100
 
-xbias vdd_bias 0 vref nbias nbias_d nbias_b vbase tap1 tap2 tap3 tap4 bias
+xbias vdd_bias 0 vref nbias nbias_d nbias_b vbase tap1 tap2 tap3 tap4 vlow bias
 xdac b0 b1 b2 b3 b4 nbias ti_sw ti_cpl tq_sw tq_cpl 0 tail_dac
 
 * enable buffer

@@ -1,5 +1,5 @@
 * bias
-.subckt bias vdd vss vref nbias nbias_d nbias_b vbase tap1 tap2 tap3 tap4
+.subckt bias vdd vss vref nbias nbias_d nbias_b vbase tap1 tap2 tap3 tap4 vlow
 
 * reference
 * 5.6 kohm sets 83 uA at typical, so vref gives no more than 100 uA at the fast corner
@@ -37,8 +37,8 @@ xbase_sink vbase nbias_d vss vss sg13_lv_nmos w=26u l=1u ng=13
 xbase_decouple vbase vdd cap_cmim w=50u l=50u
 
 * varactor taps
-* A ladder of rhigh on vref sets the slices' gate biases at 0.55, 0.70, 0.85 and 1.00 times vref and
-* draws 6 uA, which keeps vref within its 150 uA at the fast corner. Each tap feeds the same slice on all
+* A ladder of rhigh on vref sets the slices' gate biases at 0.55, 0.70, 0.85 and 1.00 times vref, and
+* the tail term's reference vlow at 0.40 times vref, and draws 6 uA, which keeps vref within its 150 uA at the fast corner. Each tap feeds the same slice on all
 * four tank nodes at once, so its noise moves them together. A 240 kohm rhigh and 10 pF low-pass it
 * near 66 kHz: above the pole the tap's noise is the filter resistor's current into the capacitor,
 * so the larger resistor, not a larger capacitor, lowers it (the phase-noise estimate's tap term fell
@@ -49,7 +49,8 @@ xbase_decouple vbase vdd cap_cmim w=50u l=50u
 xladder4 vref ladder3 vss rhigh w=0.5u l=9.2u
 xladder3 ladder3 ladder2 vss rhigh w=0.5u l=9.2u
 xladder2 ladder2 ladder1 vss rhigh w=0.5u l=9.2u
-xladder1 ladder1 vss vss rhigh w=0.5u l=33.7u
+xladder1 ladder1 vlow vss rhigh w=0.5u l=9.2u
+xladder0 vlow vss vss rhigh w=0.5u l=24.5u
 xfilter4 vref tap4 vss rhigh w=0.5u l=73.6u
 xfilter3 ladder3 tap3 vss rhigh w=0.5u l=73.6u
 xfilter2 ladder2 tap2 vss rhigh w=0.5u l=73.6u

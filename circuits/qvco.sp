@@ -4,6 +4,7 @@
 .include quad_core.sp
 .include bit_drivers.sp
 .include tail_dac.sp
+.include tune_tail.sp
 .include bias.sp
 .include peak_detector.sp
 .include strongarm.sp
@@ -14,8 +15,9 @@
 .subckt qvco_analog vdd vss vref vtune band0 band1 band2 band3 b0 b1 b2 b3 b4 vpk vrep i_outp i_outn q_outp q_outn i_p i_n q_p q_n
 
 * bias and tail current
-xbias vdd vss vref nbias nbias_d nbias_b vbase tap1 tap2 tap3 tap4 bias
+xbias vdd vss vref nbias nbias_d nbias_b vbase tap1 tap2 tap3 tap4 vlow bias
 xdac b0 b1 b2 b3 b4 nbias ti_sw ti_cpl tq_sw tq_cpl vss tail_dac
+xtune vtune vlow nbias ti_sw ti_cpl tq_sw tq_cpl vdd vss tune_tail
 
 * quadrature core and tanks
 xcore i_p i_n q_p q_n vtune tap1 tap2 tap3 tap4 band_drive0 band_drive1 band_drive2 band_drive3
