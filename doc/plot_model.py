@@ -21,7 +21,7 @@ def curves(path):
     with open(path, newline="") as table:
         for row in csv.DictReader(table):
             found.setdefault(row["curve"], []).append((float(row["x"]), float(row["y"])))
-    for name in ("f_model_ghz_vs_vtune_v", "pn_estimate_dbc_vs_offset_hz"):
+    for name in ("f_model_ghz_vs_vtune_v", "pn_estimate_dbc_vs_offset_hz", "pn_balanced_dbc_vs_offset_hz"):
         if name not in found:
             raise SystemExit(f"{path}: no curve {name}")
     return found
@@ -62,17 +62,20 @@ def plot_frequency(run_folder, schematic_folder, output):
 def plot_phase_noise(run_folder, output):
     figure, axis = plt.subplots(figsize=(5, 3.4))
 
-    # Draw the estimate at each corner
+    # Draw both estimates at each corner in one colour
     for corner in CORNERS:
         model = curves(Path(run_folder, f"spec/model/{corner}/model_curves.csv"))
         offset, noise = zip(*model["pn_estimate_dbc_vs_offset_hz"])
-        axis.semilogx(offset, noise, label=corner)
+        line, = axis.semilogx(offset, noise, label=f"{corner}, along the cycle")
+        offset, noise = zip(*model["pn_balanced_dbc_vs_offset_hz"])
+        axis.semilogx(offset, noise, color=line.get_color(), linestyle="--", linewidth=0.8,
+                      label=f"{corner}, balanced point")
     axis.axvline(1e6, color="0.5", linestyle=":")
-    axis.axhline(-95, color="0.5", linestyle="--")
+    axis.axhline(-95, color="0.5", linestyle="-.")
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("phase noise (dBc/Hz)")
-    axis.legend(fontsize=8)
-    axis.set_title("Leeson estimate from .noise, model bench (doc/plot_model.py)", fontsize=9)
+    axis.legend(fontsize=7)
+    axis.set_title("estimates from .noise, model bench (doc/plot_model.py)", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
     print(f"wrote {output}", file=sys.stderr)

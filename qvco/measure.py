@@ -636,5 +636,41 @@ def main(argv=None):
     return 0
 
 
+
+# Cycle sampling for the model
+
+def fundamental(time, signal, frequency, t0, t1, points=64):
+    """Amplitude and phase of the fundamental, signal ~ A cos(2 pi f t + phase), over whole periods ending at t1."""
+    if not frequency > 0:
+        raise MeasureError(f"frequency must be positive, got {frequency!r}")
+    periods = int(np.floor((t1 - t0) * frequency + 1e-9))
+    if periods < 1:
+        raise MeasureError(f"the window {t0:g} to {t1:g} s holds no whole period at {frequency:g} Hz")
+    start = t1 - periods / frequency
+    mask = window_mask(time, start, t1)
+    if np.count_nonzero(mask) < 4 * periods:
+        raise MeasureError(f"too few samples in {start:g} to {t1:g} s for the fundamental")
+
+    # Resample on a uniform grid, then project onto cos and sin
+    grid = start + np.arange(periods * points) / (points * frequency)
+    values = np.interp(grid, time, signal)
+    omega = 2 * np.pi * frequency
+    cosine = 2 * np.mean(values * np.cos(omega * grid))
+    sine = 2 * np.mean(values * np.sin(omega * grid))
+    return float(np.hypot(cosine, sine)), float(np.arctan2(-sine, cosine))
+
+
+def cycle_times(frequency, phase, count, t1):
+    """Times of count samples over the last period before t1, the first where the fundamental peaks.
+
+    Returns the times and the phase theta of each, evenly spaced from zero.
+    """
+    if count < 4:
+        raise MeasureError(f"{count} samples a period, at least 4 needed")
+    turns = np.floor(frequency * t1 - 1.0 + phase / (2 * np.pi))
+    start = (turns - phase / (2 * np.pi)) / frequency
+    steps = np.arange(count)
+    return start + steps / (count * frequency), 2 * np.pi * steps / count
+
 if __name__ == "__main__":
     sys.exit(main())

@@ -3,7 +3,7 @@
 import re
 
 import numpy as np
-from scipy.optimize import curve_fit
+from scipy.optimize import curve_fit, fsolve
 
 BOLTZMANN = 1.380649e-23
 CELSIUS = 273.15
@@ -120,10 +120,13 @@ def large_signal_capacitance(curve, bias, amplitude, points=720):
 
 
 def large_signal_conductance(curve, bias, amplitude, points=720):
-    """Conductance seen by the fundamental, (1/pi) * integral of G(bias + A cos(theta)) * cos(theta)^2."""
+    """Conductance seen by the fundamental, (1/pi) * integral of G(bias + A cos(theta)) * sin(theta)^2.
+
+    G is an incremental conductance, dI/dV, so it weighs the swing's slope as the capacitance does.
+    """
     amplitude = float(checked("swing amplitude", amplitude))
     theta = 2 * np.pi * np.arange(points) / points
-    return float(np.mean(2.0 * curve(bias + amplitude * np.cos(theta)) * np.cos(theta) ** 2))
+    return float(np.mean(2.0 * curve(bias + amplitude * np.cos(theta)) * np.sin(theta) ** 2))
 
 
 # Tank from imag(Z) of the series loop, Z = R + j(omega L - 1/(omega C))
@@ -410,6 +413,41 @@ def iq_sensitivity_deg(switching_current, coupling_current, switching_phase, cou
     return float(np.degrees(np.cos(np.angle(total)) ** 2 * q_loaded / (2 * turning)))
 
 
+def quadrature_error_deg(inductance, capacitances, conductances, switching_currents, coupling_currents,
+                         switching_phases, coupling_phases):
+    """Departure from 90 degrees of the lag of Q behind I, for two tanks that may differ.
+
+    Each argument but the inductance is a pair (I, Q). Each tank's admittance must take the phase
+    of its drive: the switching pair in phase with its own tank, and the coupling pair following
+    the other tank, straight into Q and crossed into I. The lag and the common frequency are solved
+    together from the ideal quadrature.
+    """
+    inductance = float(checked("inductance", inductance, positive=True))
+    values = [checked(name, pair, size=2)[:2] for name, pair in (
+        ("tank capacitances", capacitances), ("tank conductances", conductances),
+        ("switching currents", switching_currents), ("coupling currents", coupling_currents),
+        ("switching phases", switching_phases), ("coupling phases", coupling_phases))]
+    capacitance, conductance, switching, coupling, alpha, beta = values
+    if np.any(capacitance <= 0) or np.any(conductance <= 0):
+        raise ModelError("tank capacitances and conductances must be positive")
+
+    def mismatch(unknowns):
+        omega, lag = unknowns[0] * 1e10, unknowns[1]
+        tanks = conductance + 1j * (omega * capacitance - 1 / (omega * inductance))
+        drives = switching * np.exp(1j * alpha) + coupling * np.exp(1j * beta) * np.array(
+            [-np.exp(-1j * lag), np.exp(1j * lag)])
+        return np.angle(tanks / drives)
+
+    tangent = coupling_tangent(switching.mean(), coupling.mean(), alpha.mean(), beta.mean())
+    start = oscillation_frequency(inductance, capacitance.mean(), conductance.mean(), tangent)
+    # Judge by the residual, since fsolve reports slow progress when it starts next to the answer
+    solution, _, _, message = fsolve(mismatch, [2 * np.pi * start / 1e10, np.pi / 2], full_output=True,
+                                     xtol=1e-12)
+    if np.max(np.abs(mismatch(solution))) > 1e-9:
+        raise ModelError(f"the quadrature did not settle: {message}")
+    return float(np.degrees(solution[1]) - 90.0)
+
+
 # Phase noise
 
 def noise_factor(noise_current, conductance, temperature):
@@ -417,6 +455,26 @@ def noise_factor(noise_current, conductance, temperature):
     noise_current = float(checked("noise current density", noise_current, positive=True))
     conductance = float(checked("tank conductance", conductance, positive=True))
     return noise_current / (4 * BOLTZMANN * kelvin(temperature) * conductance)
+
+
+def isf_weighted_density(phases, densities):
+    """Stationary noise density that moves the phase as much as one that follows the cycle.
+
+    phases are evenly spaced samples of theta over one period of the tank voltage A cos(theta), and
+    densities the noise current density at each. The tank's impulse sensitivity is -sin(theta), so
+    each sample is weighted by 2 sin^2(theta), and a density constant over the cycle comes back unchanged.
+    """
+    phases = checked("cycle phases", phases, size=4)
+    densities = checked("cycle noise densities", densities)
+    if densities.shape[0] != phases.size:
+        raise ModelError(f"{phases.size} phases against {densities.shape[0]} noise densities")
+    if np.any(densities < 0):
+        raise ModelError("a cycle noise density is negative")
+    steps = np.diff(np.unwrap(phases))
+    if np.any(steps <= 0) or not np.allclose(steps, 2 * np.pi / phases.size, rtol=1e-3):
+        raise ModelError("cycle phases must be evenly spaced over one period")
+    result = np.tensordot(2 * np.sin(phases) ** 2, densities, axes=(0, 0)) / phases.size
+    return float(result) if np.ndim(result) == 0 else result
 
 
 def signal_power(peak, conductance):
