@@ -1273,6 +1273,7 @@ def main():
         report("coupling_drive_deg", math.degrees(trim["beta"]))
         report("tank_conductance_ms", trim["conductance"] * 1e3)
         report("loaded_q", trim["q_loaded"])
+        report("f_model_trim_ghz", trim["frequency"] * 1e-9)
         for level, point in zip(POINTS, predictions):
             report(f"f_model_{point_name(level)}_ghz", point["frequency"] * 1e-9)
         report("tanh_freq_error_pct", model.frequency_error_pct(fine, fine_raw))
