@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+from contextlib import contextmanager
 from pathlib import Path
 
 from qvco import measure
@@ -265,3 +266,50 @@ def tuning_sweep(bench, folder):
     figures = [("band_f_ghz", f) for f in band_frequencies] + [("band_sum_error_pct", check)]
     figures += measure.tune_figures(table, windows)
     return band, held, figures
+
+
+# Ends of the temperature and supply range in C and V. The drift bench trims at one end and runs at the other.
+COLD_END = (0.0, 1.08)
+HOT_END = (85.0, 1.32)
+
+# Held run after the move, read over its last 5 ns
+MOVED_NS = 16.0
+MOVED_READ_NS = 5.0
+
+
+@contextmanager
+def conditions(folder, name, temperature, supply):
+    """Write the decks made within on a copy of the sign-off header that ends at its own temperature and vdd.
+
+    ngspice keeps the last .temp and .param of a name, so the lines added after the header win.
+    The trim functions read the header from SIGNOFF_HEADER, which points at the copy until the block ends.
+    """
+    original = os.environ["SIGNOFF_HEADER"]
+    path = folder / f"{name}.spice"
+    path.write_text(Path(original).read_text() + f"\n.temp {temperature:g}\n.param vdd={supply:g}\n")
+    os.environ["SIGNOFF_HEADER"] = str(path)
+    try:
+        yield path
+    finally:
+        os.environ["SIGNOFF_HEADER"] = original
+
+
+def logged_conditions(folder, names):
+    """Temperature and vdd that the logs of the named decks report, the same for all of them."""
+    found = {name: measure.logged_conditions((folder / f"{name}.log").read_text(errors="replace")) for name in names}
+    if len(set(found.values())) > 1:
+        raise measure.MeasureError("the runs report different conditions: " +
+                                   ", ".join(f"{name} {t:g} C {v:g} V" for name, (t, v) in found.items()))
+    return found[names[0]]
+
+
+def moved_run(bench, folder, band, code):
+    """Run the oscillator with a code and band held from enable on; returns the saved table and its reading window."""
+    saved = {"ip": "v(i_p)", "in": "v(i_n)", "qp": "v(q_p)", "qn": "v(q_n)",
+             "tisw": "v(xdut.ti_sw)", "tqsw": "v(xdut.tq_sw)", "en": "v(en)"}
+    saved |= {f"b{bit}": f"v(b{bit})" for bit in range(5)}
+    saved |= {name: f"v(xdut.{name})" for name in measure.BAND_DRIVES}
+    body = held_code(code) + run_and_write(MOVED_NS, saved, "moved.dat")
+    simulate(bench, folder, deck(folder, "moved", body, band=band))
+    table = measure.load_table(folder / "moved.dat", ["time", *saved])
+    return table, (1e-9 * (MOVED_NS - MOVED_READ_NS), 1e-9 * MOVED_NS)

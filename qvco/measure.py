@@ -1,6 +1,7 @@
 """Oscillator waveform measurements"""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -15,6 +16,14 @@ BAND_LOW_GHZ = 9.7
 BAND_HIGH_GHZ = 10.3
 # A supply step below 1 % of nominal means that the pushing deck's supply scale did not take.
 MIN_SUPPLY_STEP = 0.01
+
+# An amplitude after a supply and temperature move counts as settled once the two halves of
+# its reading window agree within 1 %
+SETTLED_FRACTION = 0.01
+SUPPLY_NODE = "supply"
+TEMPERATURE_SLACK = 0.01
+SUPPLY_SLACK = 1e-3
+BAND_DRIVES = ("band_drive0", "band_drive1", "band_drive2", "band_drive3")
 
 SYSTEM_COLUMNS = [
     "time", "ip", "in", "qp", "qn", "oip", "oin", "oqp", "oqn",
@@ -564,6 +573,70 @@ def pushing_figures(tables, window):
         ("push_down_ghz_per_v", slopes[low - 1]),
         ("pushing_ghz_per_v", pushing(frequencies, supplies)),
     ]
+
+
+def settled_amplitude(time, signal, t0, t1, fraction=SETTLED_FRACTION):
+    """Peak amplitude over [t0, t1], once the halves of the window agree within the fraction.
+
+    Raises NotSettledError while the amplitude still grows or falls across the window.
+    """
+    middle = 0.5 * (t0 + t1)
+    first = peak_amplitude(time, signal, t0, middle)
+    second = peak_amplitude(time, signal, middle, t1)
+    if abs(second - first) > fraction * max(first, second):
+        raise NotSettledError(f"amplitude moves from {first:.4f} V to {second:.4f} V within "
+                              f"{t0:g} to {t1:g} s")
+    return peak_amplitude(time, signal, t0, t1)
+
+
+def logged_conditions(text, supply_node=SUPPLY_NODE):
+    """Temperature and supply of one ngspice run, as its log reports them.
+
+    The temperature is that of every "Doing analysis at TEMP" line and the supply that of the
+    supply node in the initial transient solution. Both must be found and agree within the run.
+    """
+    temperatures = {float(value) for value in re.findall(r"(?m)^\s*Doing analysis at TEMP = (\S+)", text)}
+    supplies = {float(value) for value in re.findall(rf"(?m)^\s*{re.escape(supply_node)}\s+(\S+)\s*$", text)
+                if is_number(value)}
+    if not temperatures:
+        raise MeasureError("the log reports no analysis temperature")
+    if not supplies:
+        raise MeasureError(f"the log holds no initial value of the {supply_node} node")
+    if len(temperatures) > 1 or len(supplies) > 1:
+        raise MeasureError(f"the log reports several conditions, {sorted(temperatures)} C "
+                           f"and {sorted(supplies)} V")
+    return temperatures.pop(), supplies.pop()
+
+
+def check_conditions(found, wanted, temperature_slack=TEMPERATURE_SLACK, supply_slack=SUPPLY_SLACK):
+    """Fail unless the logged temperature and supply are the wanted ones."""
+    (temperature, supply), (wanted_temperature, wanted_supply) = found, wanted
+    if abs(temperature - wanted_temperature) > temperature_slack or abs(supply - wanted_supply) > supply_slack:
+        raise MeasureError(f"the run used {temperature:g} C and {supply:g} V, "
+                           f"not {wanted_temperature:g} C and {wanted_supply:g} V")
+
+
+def band_from_drives(table, high, drives=BAND_DRIVES):
+    """Band read from the band switches' drive nodes at the end of the record, threshold half of high."""
+    return sum(1 << k for k, name in enumerate(drives) if table[name][-1] > 0.5 * high)
+
+
+def moved_figures(table, t0, t1):
+    """Settled amplitude of tank I and tank Q, and the lower mean switching tail, over [t0, t1].
+
+    An amplitude that has not settled is None.
+    """
+    time = table["time"]
+    amplitudes = []
+    for positive, negative in (("ip", "in"), ("qp", "qn")):
+        try:
+            amplitudes.append(settled_amplitude(time, table[positive] - table[negative], t0, t1))
+        except NotSettledError as error:
+            progress(f"tank {positive[0].upper()}: {error}")
+            amplitudes.append(None)
+    mask = window_mask(time, t0, t1)
+    tail = min(float(table[name][mask].mean()) for name in ("tisw", "tqsw"))
+    return amplitudes, tail
 
 
 def format_figure(name, value):
