@@ -18,8 +18,9 @@ BAND_HIGH_GHZ = 10.3
 MIN_SUPPLY_STEP = 0.01
 
 # An amplitude after a supply and temperature move counts as settled once the two halves of
-# its reading window agree within 1 %
-SETTLED_FRACTION = 0.01
+# its reading window agree within 0.5 %. The held run still creeps down by about 0.1 % in 5 ns
+# as nbias recovers from the units switched on at enable.
+SETTLED_FRACTION = 0.005
 SUPPLY_NODE = "supply"
 TEMPERATURE_SLACK = 0.01
 SUPPLY_SLACK = 1e-3
