@@ -7,8 +7,8 @@ from pathlib import Path
 from qvco import measure
 from qvco.decks import COPIES_WRAPPER, deck, held_code, progress, run_and_write, separate_copy_offsets, simulate
 
-# Code 12 and band 8, the typical corner's trim, read over the last 8 ns
-HELD = 12
+# Code 11 and band 8, the typical corner's trim, read over the last 8 ns
+HELD = 11
 BAND = 8
 STOP_NS = 20.0
 READ_NS = 8.0
