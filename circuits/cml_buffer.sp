@@ -25,8 +25,10 @@ xqn3 outp base_n tail vss npn13G2 Nx=1 selft=0
 xqn4 outp base_n tail vss npn13G2 Nx=1 selft=0
 
 * loads, 80 ohm for 0.12 V single-ended swing at 1.5 mA
-xrp vdd outp vss rppd w=2u l=0.35u
-xrn vdd outn vss rppd w=2u l=0.35u
+* Drawn 8 um wide, because a load mismatch offsets the output's crossings, and the I/Q error is read
+* from them; at 2 um by 0.35 um the loads alone gave 0.48 degrees of I/Q sigma.
+xrp vdd outp vss rppd w=8u l=2.2u
+xrn vdd outn vss rppd w=8u l=2.2u
 
 * tail, 60 units of the 25 uA nbias_b diode (W=4u L=1u ng=2) for 1.5 mA
 xtail tail nbias_b vss vss sg13_lv_nmos w=240u l=1u ng=120
