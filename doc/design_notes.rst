@@ -120,6 +120,10 @@ The same 20 seeds were then run with mismatch on one device class alone (develop
 
 About 0.17 degrees of each is the tank noise sources, whose steps change with the seed. Turning one class off in a single sample did not give additive shares, because the kit's remaining draws then change, so only these class-alone runs are used. Three attempts were run on the 20 seeds (development runs, same decks): the coupling tail current raised by 25 % and by 50 % gave 5.36 and 4.99 degrees, two input devices a side in each CML buffer instead of four gave 5.65 degrees, and 1.5 kΩ across each tank gave 7.07 degrees, because the held code then leaves a lower swing and the coupling phase moves. None was kept: the larger coupling current meets the row with no margin, needs the DAC redrawn and costs supply current and phase noise, and the other two made the error larger. The row stays open. The core's HBTs set most of it, through their capacitance on the tanks and through the coupling lag, which their base-emitter capacitance sets with the 1.2 kΩ resistors.
 
+**I/Q error split within the core and the buffers.** The class runs above were split further on the same 20 seeds (development runs of the iq deck at code 12 and band 8, every other device with mm_ok=0; ten seeds where marked). The kit gives each npn13G2 an area offset of 10 % sigma whatever its size, so a side of four devices carries 5 %, and the absolute capacitance offset grows with the square root of the device count while the tank's capacitance is fixed by its frequency. More HBT instances on a tank therefore raise its capacitance mismatch. The lag's sigma was 0.92 degrees for the switching HBTs, 0.62 for the coupling HBTs (ten seeds), 0.62 for the four swing clamps, single devices across the tanks (ten seeds), 0.48 for the CML buffers' resistors and 1.06 for their input HBTs (ten seeds). The buffers act directly on the crossings from which the lag is read: a load mismatch or an input offset of a millivolt moves a crossing of a signal that reaches the buffer's base at about a third of the tank's swing.
+
+Four changes were run on the 20 seeds, on the tree with the tail term and the typical trim, code 11 (development runs of the iq deck). With nothing changed the row gives 5.18 degrees (sigma 2.05). Buffer loads drawn 8 µm wide (80 Ω at l = 2.2 µm) give 5.06 degrees and are built. With those loads and every coupling source of the DAC 1.5 times wider, a coupling ratio of 0.75 where it is 0.5, the row gives 3.57 degrees (sigma 1.42), which meets it with the margin of 1 degree. That needs the DAC redrawn with wider coupling units, and its cost in supply current, phase noise and the amplitude step of one code is not yet known, so it is not built. The swing clamps taken out would remove their share, but the system bench at the fast corner then gives a peak collector-emitter voltage of 1.59 V, over the 1.5 V row, so they stay (development run of the system bench at the fast corner, with the clamps removed from the extracted core and the wider buffer loads).
+
 **Band top short at the slow corner.** With the trim at vtune 0.4 V the slices' knees sit about 0.1 V lower at the slow corner than at the fast one (the tap less the slice's Vth), so at the slow corner only 3.6 % of range lay above the trim, against the 4.4 % that 1 % margin at 10.3 GHz needs once the band step is counted; the chosen band had 0.8 % of margin at the top (model bench on the extracted core). Larger slices added only 0.4 % there, because the lower slices have all passed their knees by 0.4 V at the slow corner. Fix: the trim moves to 0.37 V, and the slices are 16, 13, 13 and 26 copies, the top one largest. The model then gives 5.8 and 6.0 % of range below and above the trim at tt, 6.7 and 4.7 % at the slow corner and 4.6 and 7.5 % at the fast corner (same runs).
 
 **Band position without a fixed capacitor.** The first cut of the smaller slices carried a differential cap_cmim across each tank to hold the band's position. On the extracted core each 19 fF of it moved the band by about 2.8 % (0.15 % a femtofarad), and the final slice sizes with the trim at 0.37 V put the typical corner at band 8 with none, so it was taken out (model bench on the extracted core).
