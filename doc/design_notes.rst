@@ -197,6 +197,8 @@ Detector and comparator
 
 **Slew lost to the sampling capacitor.** On the detector bench, connecting the comparator's sampling capacitor to vpk cut the discharge slew to 0.037 V/ns. The detector's own hold capacitor was cut to 31 fF, which restores 0.056 V/ns.
 
+**Mean-responding detector.** A peak detector follows the tank's second-harmonic common mode: on the detector bench at tt the present detector trips between 0.353 and 0.427 V as the common mode goes from 0 to 14 % of the amplitude at two phases 90 degrees apart (development runs). A mean-responding full-wave detector was built in development: two followers a side on one emitter node, loaded by an rppd of about 250 µA and averaged through 2.6 kΩ into 96 fF, against a replica of four followers at the conducting side's current density. Because the emitter follows the larger of the two tank nodes, the second harmonic averages out of its mean, and the same sweep gave 0.395 to 0.403 V. It loads each tank node with 11.3 fF against 15.5 fF. An MOS sink for that current put 30 to 40 fF on the emitter, and its lag moved the trip more than the resistor does. The detector was not built into the circuit, for three reasons found in development runs of the detector and code benches on the extracted core. Its gain is only 0.26 V per volt of amplitude against 0.33 for the peak detector, and its output sits at 0.19 V, where the comparator's offset sigma is 2.07 mV against 1.70 mV at 0.27 V, so the trip over 20 seeds at tt spans 0.367 to 0.432 V and misses detector_trip_mismatch. The pair of detectors draws about 1.5 mA at tt and 2.1 mA at the fast corner, against 0.14 mA. In the whole circuit the held code stayed one LSB high at tt, where the tank's mean-to-peak ratio during the trial (0.631 against 0.637 for a sine) put the trial for code 11 just under the trip, and at the fast corner the held code came out one LSB low after the large step from code 16, for a reason not yet found. A load of constant current at 0.2 V, or higher follower bases, would recover the gain and the comparator's input level, and is the next attempt.
+
 Crossings
 ---------
 
@@ -242,6 +244,8 @@ Model
 
 **Series loop with a resistive tank load.** L and C come from the tank's loop impedance in series with the inductor, with the tails off. With the tank load in place, the low parallel resistance bends imag(Z), so the extracted L fell from 0.595 nH to 0.577 nH and C rose from 293 fF to 309 fF at tt, although neither element changed. Their product, and with it the frequency, moved by 0.1 %. The model's frequency error at tt went from 1.26 % to 0.97 % (whole CI run of commit ccbf31b).
 
-**Noise factor at the balanced point.** The noise factor comes from .noise with every tank node held at vdd through 10 mΩ, so the pairs sit at their balanced operating point with the tails on. It is 11.6 to 13.5 before the tank load and 12.5 to 12.8 after it at tt. Cyclostationary noise, the tail noise that switching folds onto the carrier, and flicker noise are not in it, so the phase noise is an estimate, as every print says.
+**Noise factor at the balanced point.** The noise factor comes from .noise with every tank node held at vdd through 10 mΩ, so the pairs sit at their balanced operating point with the tails on. It is 11.6 to 13.5 before the tank load and 12.5 to 12.8 after it at tt. Cyclostationary noise, the tail noise that switching folds onto the carrier, and flicker noise were not in it. The figure is still printed as ``pn_balanced_1mhz_dbc``, beside the estimate along the cycle below.
 
 **Planted model fault moved under its row.** The first planted fault for a model figure was a slipped decimal point in the detector's upper divider resistor, which leaves the search at code 31. Before the tank load it moved model.freq_error_pct at tt to 3.41 %. With the load the full-scale swing at tt is 0.71 V instead of 0.96 V, and the same slip gave 1.97 %, inside the row's 2 %, so it no longer failed. It was replaced by the tank load's resistor typed with l=1u, which gives -94.3, -93.7 and -94.6 dBc/Hz at tt, slow and fast against -95 (model bench on a patched copy).
+
+**Phase noise along the cycle.** The model now runs .noise of the core at 24 evenly spaced points of one steady-state period of the trim, with the tank nodes held at their levels through 10 mΩ and every AC-coupled net (slice gates, switching bases, lag nodes, coupling bases, band nodes, detector and buffer bases) fed its level through 1 H, which holds DC and is open at the carrier and the offsets. Each device group's noise current at each point is weighted by the tank's impulse sensitivity, 2·sin²θ for a swing A·cos θ, so that a source constant over the cycle gives back its stationary density. The balanced point put every pair at full gain for the whole cycle, yet the estimate along the cycle is only 0.3 to 0.6 dB better (model bench on the extracted core, branch commit d960f8d, before the tail term): the switching pairs are linear for only about 20 degrees around each crossing, but their conducting device still passes noise into the tank at the peaks, because the tail node's capacitance grounds its emitter at 10 GHz. The 1.2 kΩ lag resistors, nearly as large a term, are barely cyclostationary. The tail's noise, common mode at balance, falls to almost nothing at the crossings. The first cut held only the nets that a capacitor couples to a tank and left the coupling bases, behind the lag resistors, at their DC level, which read a noise factor of 9.79 against 8.69 at tt. The nets that a resistor feeds from a held net are now held too. The first tail steps were read 3.5 ns into 6 ns segments, before the slice gates and AC-coupled bases had settled, and the coupling tail's sensitivity read 42 against 81 MHz/mA at tt. The steps now start at 20 ns, last 10 % of the tail, and are read 5.5 ns in. At 32 against 16 points the total moved by 0.025 dB, and at 24 against 12 by 0.04 to 0.08 dB (development runs, tt).

@@ -256,18 +256,18 @@ The landing of the drawn core, the model, the logic and the datasheet was read b
    * - U3
      - The 420 Ω tank load halved the loaded Q.
      - serious
-     - The load is removed; the band bank leaves the varactor about 11 % of range, so the swing spreads less with frequency. Holding the amplitude over the band by means that do not load the tank is the next stage's work.
-     - ``spec:phase_noise``, ``spec:tune_amplitude``
+     - The load is removed, and the block tune_tail adds tail current that falls as vtune raises the frequency, so that the held code keeps the swing within about 5 % over a band with no tank load (design notes, Amplitude held over the band by the tail).
+     - ``spec:phase_noise``, ``spec:tune_amplitude`` at every corner
    * - U4
      - The noise factor came from the balanced DC point, and upconverted low-frequency noise was left out.
      - serious
-     - The tuning network's frequency noise (vtune's source, each slice's resistor, the taps) is added from .noise at 1 MHz times each slice's gain, adding a shared source's effects as amplitudes, and printed as its own term. The estimate along the cycle and the tail's terms are the next stage's work.
-     - ``spec:phase_noise``; the model prints ``pn_tuning_1mhz_dbc`` and its groups
+     - The estimate runs .noise of the core at 24 points of one steady-state period, with the tank and every AC-coupled net held at its level there, weights each device group by the tank's impulse sensitivity, and combines it with the loaded Q, signal power and carrier of the trim. The tuning network's frequency noise and the tail's upconverted noise (from .noise at 1 MHz times the measured sensitivity to each tail current) are added as their own terms, and the balanced-point figure is printed beside it.
+     - ``spec:phase_noise``; the model prints ``pn_balanced_1mhz_dbc``, ``pn_tail_1mhz_dbc`` and a term for each device group, and tests/test_model_cycle.py checks the weighting against a source constant over the cycle and one on only near the zero crossings
    * - U5
      - Nothing shows which mismatch sets the I/Q error.
      - serious
-     - A first class table is in the design notes (I/Q error under mismatch with the tuning network); cutting the largest terms is the next stage. The iq bench gives each slice's and bank switch's copies their own length and width offsets, as separate instances would have.
-     - ``spec:iq_error_mismatch``
+     - The class table and its split within the core and the buffers are in the design notes (I/Q error under mismatch with the tuning network, I/Q error split within the core and the buffers). The buffers' loads are made wider. A coupling ratio of 0.75 meets the row with 1 degree of margin in a development run and needs the DAC redrawn; it is open. The model's I/Q error now steps every device class by one sigma with the tails on.
+     - ``spec:iq_error_mismatch`` (open in signoff/pending); the model's ``iq_error_3sigma_deg`` and its classes, tested in tests/test_model_mismatch.py
    * - U6
      - The tank feeds carried no inductance.
      - serious
@@ -276,13 +276,13 @@ The landing of the drawn core, the model, the logic and the datasheet was read b
    * - U7
      - The held code sat one LSB high at every corner.
      - serious
-     - The detector's divider is re-centred for the tank's common mode at the new trim point (design notes, Detector re-centred for the tuning network). A detector that ignores the common mode is the next stage's work.
-     - ``spec:held_code``, ``spec:detector_trip``
+     - The detector's divider is re-centred for the tank's common mode at the new trim point (design notes, Detector re-centred for the tuning network). A mean-responding detector that ignores the common mode was built in development and missed the trip's mismatch row (design notes, Mean-responding detector), so it is not in the circuit and the item is open.
+     - ``spec:held_code``, ``spec:detector_trip``; detector-common-mode in signoff/pending
    * - U8
      - Nothing checks the amplitude when supply or temperature move after the trim.
      - serious
-     - Next stage (a drift bench that moves supply and temperature after the trim).
-     - none yet
+     - The drift bench trims at 0 °C and 1.08 V, holds code and band, and runs at 85 °C and 1.32 V, and the reverse, at each process corner.
+     - ``spec:drift_amplitude`` at every corner, and tests/test_drift.py and tests/test_drift_bench.py on made-up runs
    * - U9
      - ``make powerup`` exited 0 when its run failed.
      - serious
@@ -306,8 +306,8 @@ The landing of the drawn core, the model, the logic and the datasheet was read b
    * - U13
      - The large-signal conductance was weighted by cos² instead of sin².
      - minor
-     - Next stage, with the estimate along the cycle.
-     - none yet
+     - The conductance is weighted by sin².
+     - tests/test_model_cycle.py, on a parabolic conductance against its hand result
    * - U14
      - Every MOS was simulated with the kit's quasi-static default, and with its RF mode the band and the calibration collapsed.
      - serious
@@ -341,8 +341,8 @@ The plan's tuning network was read by a reviewer who had no part in it, by hand 
    * - P3
      - At the fast corner the amplitude leaves 0.3 to 0.5 V at the top of a band.
      - serious
-     - Next stage (a tail term that follows vtune).
-     - ``spec:tune_amplitude``
+     - The block tune_tail, a PMOS pair that compares vtune with 0.40 times vref and adds tail current as vtune falls, sized at the fast corner, where the held code is lowest.
+     - ``spec:tune_amplitude`` at every corner
    * - P4
      - A tap's noise reaches every slice on it at once and was left out.
      - serious
@@ -351,8 +351,8 @@ The plan's tuning network was read by a reviewer who had no part in it, by hand 
    * - P5
      - A vtune term through the nbias reservoir settles in about 65 ns a point.
      - minor
-     - Next stage, with the tail term.
-     - none yet
+     - The term reaches the tails through its own diode node, a time constant under 0.2 ns, and never through nbias.
+     - ``spec:tune_amplitude``, whose 6 ns points read the settled swing
    * - P6
      - The Leeson budget used a Q of 12 where the plan's loaded Q is 9.3.
      - minor
