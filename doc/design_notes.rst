@@ -169,6 +169,12 @@ Tail DAC and bias
 
 **Varactor taps slow at the cold corner.** The tap filters (240 kΩ of rhigh and 10 pF a tap, 2.4 µs at 27 °C) first set the wait before ``en`` at 15 µs. In the power-up run with ``en`` 15 µs after the supplies (``make powerup`` on commit ef44e97, slow corner), tap 1 was 0.467 V and tap 4 0.910 V at ``en``, against 0.548 V and 1.000 V in an operating-point run of the same circuit. At wcs and 0 °C the rhigh filters are about twice their 27 °C value: a development deck of the bias block alone, with 2 pF on each tap for its gates, reaches 92 % of tap 1 at 15 µs, a time constant of about 6 µs, and in the whole circuit it is about 8 µs. The trim in that run was still that of the settled system bench (code 16 and 0.407 V against code 16 and 0.405 V, settled in 45.6 ns), but the frequency was 9.955 GHz against 9.917 GHz and would drift down by 0.4 % as the taps settle. The port table now asks for 45 µs between valid supplies and ``en``, and the power-up deck raises ``en`` there. That run (``make powerup`` on commit 93e02c4) did not finish within the bench's 120-minute limit, so the 45 µs rests on the bias block's settling above and is not yet checked on the whole circuit.
 
+**Amplitude follows the supply after the trim.** The drift bench trims at 0 °C and 1.08 V, holds code and band, and reads both tanks at 85 °C and 1.32 V, and the reverse. Before the tail term it gave 0.480 V at tt, 0.497 V at the slow corner and 0.508 V at the fast corner after the rising move (drift bench on the extracted core, branch commit 4a38190). Held runs at the fast corner (band 10, code 10) gave 0.444 V at the trim's own conditions, 0.437 V with only the temperature moved and 0.523 V with only vdd moved, so the supply is the cause, about +20 % of amplitude for the +22 % step (development runs). vbase sits at vdd less 40 mV, so the tail node follows vdd one to one, and the l = 0.3 µm DAC sources have an Id/gds of only 1.1 to 1.5 V, so their current rises with the tail. A cascode does not fit, because at the slow corner, 0 °C and 1.08 V the tail has only about 45 mV above the source's knee. With the tail term the rising move gives 0.512, 0.521 and 0.487 V (development runs of the drift bench, tree of commit 1f147af with the later benches): the pair's sources run close to vdd at 1.08 V, so the term is weak at the trim and adds current after the move, while the lower held code at the fast corner helps there. The falling move gives 0.336 to 0.364 V. The row is open. The fix is a unit current that does not follow the tail voltage (vbase referred to vref, or nbias set by a replica at the tail's own drain voltage) and a tail term that keeps its headroom at 1.08 V.
+
+**Overrides of temperature and supply read from the log.** The drift bench gives each run a copy of the sign-off header that ends in ``.temp`` and ``.param vdd=``, since ngspice keeps the last definition of each. A first version also put a ``.meas`` of the supply node in that copy. In a batch run with a control block the deck then ran its transient twice, and the ``.meas`` printed "Error: no such vector" when ``.save`` left the node out, which the decks' log check reads as a failed run. The bench now reads the temperature from ngspice's "Doing analysis at TEMP" line and vdd from the supply node in the initial transient solution.
+
+**Held runs read about 1 % high.** Enable lifts nbias by about 1.2 mV at the fast corner, and the reservoir brings it back with a time constant of the order of 100 ns. In a 60 ns development run of the fast rising move the amplitude fell from 0.5087 V near 10 ns to 0.5057 V at 58 ns. Every 16 ns held run, those of the code bench included, therefore reads slightly above its settled value. The drift bench asks the two halves of its reading window to agree within 0.5 %, and they agree within 0.08 % in every run.
+
 **Mirror length mismatch.** A bias mirror left at L = 0.5 µm, after the DAC moved to L = 0.3 µm, tripled the detector bias current and pulled vbase down by more than 100 mV. Fix: the mirror takes the DAC's channel length.
 
 Logic and cosimulation
@@ -197,7 +203,7 @@ Detector and comparator
 
 **Slew lost to the sampling capacitor.** On the detector bench, connecting the comparator's sampling capacitor to vpk cut the discharge slew to 0.037 V/ns. The detector's own hold capacitor was cut to 31 fF, which restores 0.056 V/ns.
 
-**Mean-responding detector.** A peak detector follows the tank's second-harmonic common mode: on the detector bench at tt the present detector trips between 0.353 and 0.427 V as the common mode goes from 0 to 14 % of the amplitude at two phases 90 degrees apart (development runs). A mean-responding full-wave detector was built in development: two followers a side on one emitter node, loaded by an rppd of about 250 µA and averaged through 2.6 kΩ into 96 fF, against a replica of four followers at the conducting side's current density. Because the emitter follows the larger of the two tank nodes, the second harmonic averages out of its mean, and the same sweep gave 0.395 to 0.403 V. It loads each tank node with 11.3 fF against 15.5 fF. An MOS sink for that current put 30 to 40 fF on the emitter, and its lag moved the trip more than the resistor does. The detector was not built into the circuit, for three reasons found in development runs of the detector and code benches on the extracted core. Its gain is only 0.26 V per volt of amplitude against 0.33 for the peak detector, and its output sits at 0.19 V, where the comparator's offset sigma is 2.07 mV against 1.70 mV at 0.27 V, so the trip over 20 seeds at tt spans 0.367 to 0.432 V and misses detector_trip_mismatch. The pair of detectors draws about 1.5 mA at tt and 2.1 mA at the fast corner, against 0.14 mA. In the whole circuit the held code stayed one LSB high at tt, where the tank's mean-to-peak ratio during the trial (0.631 against 0.637 for a sine) put the trial for code 11 just under the trip, and at the fast corner the held code came out one LSB low after the large step from code 16, for a reason not yet found. A load of constant current at 0.2 V, or higher follower bases, would recover the gain and the comparator's input level, and is the next attempt.
+**Mean-responding detector.** A peak detector follows the tank's second-harmonic common mode: on the detector bench at tt the present detector trips between 0.353 and 0.427 V as the common mode goes from 0 to 14 % of the amplitude at two phases 90 degrees apart (development runs). A mean-responding full-wave detector was built in development: two followers a side on one emitter node, loaded by an rppd of about 250 µA and averaged through 2.6 kΩ into 96 fF, against a replica of four followers at the conducting side's current density. Because the emitter follows the larger of the two tank nodes, the second harmonic averages out of its mean, and the same sweep gave 0.395 to 0.403 V. It loads each tank node with 11.3 fF against 15.5 fF. An MOS sink for that current put 30 to 40 fF on the emitter, and its lag moved the trip more than the resistor does. The detector was not built into the circuit, for three reasons found in development runs of the detector and code benches on the extracted core. Its gain is only 0.26 V per volt of amplitude against 0.33 for the peak detector, and its output sits at 0.19 V, where the comparator's offset sigma is 2.07 mV against 1.70 mV at 0.27 V, so the trip over 20 seeds at tt spans 0.367 to 0.432 V and misses detector_trip_mismatch. The pair of detectors draws about 1.5 mA at tt and 2.1 mA at the fast corner, against 0.14 mA. In the whole circuit, before the tail term, the held code stayed one LSB high at tt, where the tank's mean-to-peak ratio during the trial (0.631 against 0.637 for a sine) put the trial for code 11 just under the trip, and at the fast corner the held code came out one LSB low after the large step from code 16, for a reason not yet found. A load of constant current at 0.2 V, or higher follower bases, would recover the gain and the comparator's input level, and is the next attempt.
 
 Crossings
 ---------
