@@ -10,7 +10,7 @@ Each of two identical cross-coupled npn13G2 cores is loaded by a 0.6 nH center-t
 
 Each tank node carries a tuning network. The band bank is four binary bits, each a pair of cap_cmim across the tank with an sg13_lv_nmos switch between them, driven from the ``band`` inputs through kit buffers and an RC of about 0.6 ns on each switch gate. Setting a bit adds capacitance, so band 0 is the highest band and band 15 the lowest. The varactor is four slices of short sg13_lv_nmos (16, 13, 13 and 26 copies of a four-finger, l = 0.18 µm device). Each slice is AC-coupled to the tank through its own cap_cmim, its gate is biased through 10 kΩ from one of four taps at 0.55, 0.70, 0.85 and 1.00 times vref, and its source and drain sit on vtune. A slice is inverted, and adds its capacitance, while vtune is below its tap less its threshold, so the frequency rises with vtune as the slices turn off one after another. No varactor bias comes from vdd or from the tanks, so the supply barely moves the frequency. Each tap is low-passed by 240 kΩ of rhigh and 10 pF, because its noise reaches the same slice on all four tank nodes at once.
 
-A 5-bit tail DAC sets the current of all four tails. At enable it runs at full scale so that the cores start at once. A successive-approximation search in logic (amp_cal) then trims the code, MSB first, with a peak detector and a StrongARM comparator deciding at each 200 MHz clock whether the tank swing has reached 0.4 V. The search holds the lowest code that reaches it and raises ``done``. Two CML buffers drive the I and Q outputs.
+A 5-bit tail DAC sets the current of all four tails. At enable it runs at full scale so that the cores start at once. A successive-approximation search in logic (amp_cal) then trims the code, MSB first, with a peak detector and a StrongARM comparator deciding at each 200 MHz clock whether the tank swing has reached 0.4 V. The search holds the lowest code that reaches it and raises ``done``. A tail term (tune_tail) adds current to the four tails as vtune falls, so that the held code keeps the swing within about 5 % over a band: without a tank load the swing would grow with the frequency squared through the inductor's series loss. It compares vtune with 0.40 times vref in a degenerated PMOS pair biased from one DAC unit, and reaches the tails through its own diode node, not through nbias. Two CML buffers drive the I and Q outputs.
 
 .. code-block:: text
 
@@ -26,6 +26,7 @@ A 5-bit tail DAC sets the current of all four tails. At enable it runs at full s
     i_p/i_n  tails (4)       tap1..tap4           q_p/q_n
         |        |               ^                    |
         |    tail_dac <-- bits <-- and2 <-- code[4:0] -- amp_cal
+        |    tune_tail <-- vtune, vlow from bias (adds to the four tails)
         |        ^               |                          ^    ^
         |      nbias <------- bias <-- vref                 |    clk
         +--> peak_detector -- vpk, vrep --> strongarm -- cmp
@@ -76,12 +77,12 @@ Apply vdd and vref with ``en`` low. The bias block runs whether or not ``en`` is
 
 Choose the band before ``en`` rises. The band to use is the one whose frequency at vtune 0.37 V lies nearest 10 GHz. It depends on the process and temperature (band 8 at tt, 7 at the slow corner and 9 at the fast corner in the table below), so a frequency loop normally finds it at power-up. Hold vtune at 0.37 V from the rise of ``en`` until ``done`` rises, because the swing is trimmed there. When ``en`` rises, two clock edges synchronise it and the cores start at full scale. Each of the five trials then takes two clock cycles, one for the amplitude to settle and one for the comparator to decide. ``done`` rises on the 13th rising clock edge after ``en`` (65 ns at 200 MHz), and the held code stays on ``code`` until ``en`` falls. The swing is within 0.3 to 0.5 V within 80 ns of ``en``.
 
-After ``done`` you may move vtune over its usable span. The code stays held, so the swing follows the tank's loss along the band (curves below). To change the band or to trim again, take ``en`` low for at least one clock cycle, change the band, and raise ``en`` again. A fall of ``en`` in the middle of a search stops it and the next rise starts a new one.
+After ``done`` you may move vtune over its usable span. The code stays held, and the tail term keeps the swing within about 5 % of its trimmed value along the band (curves below). A change of supply or temperature after the trim moves the swing, by up to about +20 % for a rise from 1.08 V, 0 °C to 1.32 V, 85 °C (drift bench), so trim again after such a move. To change the band or to trim again, take ``en`` low for at least one clock cycle, change the band, and raise ``en`` again. A fall of ``en`` in the middle of a search stops it and the next rise starts a new one.
 
 Results
 -------
 
-Every figure names its source. *Extracted* figures come from transistor-level benches with the drawn quadrature core and tail DAC simulated from their extracted netlists (capacitance only), *schematic* figures from benches whose blocks are not drawn (the detector and comparator), and *model* figures from the Python model (qvco/model.py), which takes its parameters from simulations that its bench makes at the same corner. Every figure comes from the whole CI run of commit 93e02c4 (``.ci/run`` on a clean clone) unless its row says otherwise. Each row names its bench, which ``signoff sim signoff/qvco.toml BENCH --corner tt`` repeats. Figures are at the typical corner (tt, 1.2 V, 27 °C), the slow corner (ss, 1.08 V, 0 °C, resistors, capacitors and HBTs wcs) and the fast corner (ff, 1.32 V, 85 °C, bcs).
+Every figure names its source. *Extracted* figures come from transistor-level benches with the drawn quadrature core and tail DAC simulated from their extracted netlists (capacitance only), *schematic* figures from benches whose blocks are not drawn (the detector and comparator), and *model* figures from the Python model (qvco/model.py), which takes its parameters from simulations that its bench makes at the same corner. Every figure comes from the whole CI run of commit af305e0 (``.ci/run`` on a clean clone) unless its row says otherwise. Each row names its bench, which ``signoff sim signoff/qvco.toml BENCH --corner tt`` repeats. Figures are at the typical corner (tt, 1.2 V, 27 °C), the slow corner (ss, 1.08 V, 0 °C, resistors, capacitors and HBTs wcs) and the fast corner (ff, 1.32 V, 85 °C, bcs).
 
 .. list-table::
    :header-rows: 1
@@ -93,92 +94,97 @@ Every figure names its source. *Extracted* figures come from transistor-level be
      - Source
      - Bench
    * - Phase by which Q lags I at the outputs
-     - 90.06; 90.07; 90.06 deg
+     - 90.06; 90.06; 90.06 deg
      - 80 to 100 deg
      - extracted
      - system
    * - I/Q phase error, nominal
-     - 0.062; 0.065; 0.063 deg
+     - 0.065; 0.056; 0.057 deg
      - at most 3 deg
      - extracted
      - system
    * - I/Q phase error over 20 mismatch seeds, mean plus 3 sigma, tt
-     - 5.81 deg (open)
+     - 5.06 deg (open)
      - at most 5 deg
      - extracted
      - iq
-   * - I/Q phase error from HBT mismatch, 3 sigma
-     - 5.36; 5.87; 4.84 deg
+   * - I/Q phase error from every device class, 3 sigma
+     - 6.13; 6.33; 5.78 deg
      - 
      - model
      - model
    * - Band chosen at the trim, held code
-     - 8, 12; 7, 16; 9, 9
+     - 8, 11; 7, 16; 9, 8
      - 
      - extracted
      - tune
    * - Frequency over vtune 0 to 1.2 V, band and code held
-     - 9.40 to 10.56; 9.34 to 10.43; 9.52 to 10.73 GHz
+     - 9.41 to 10.55; 9.35 to 10.43; 9.53 to 10.72 GHz
      - covers 9.7 to 10.3 GHz
      - extracted
      - tune
    * - Margin below 9.7 GHz and above 10.3 GHz
-     - 3.05, 2.53; 3.67, 1.29; 1.82, 4.22 %
+     - 3.04, 2.47; 3.61, 1.29; 1.80, 4.12 %
      - at least 1 %
      - extracted
      - tune
    * - Local gain near the trim (0.3 to 0.5 V)
-     - 1.67 to 1.73; 1.71 to 1.81; 1.58 to 1.69 GHz/V
+     - 1.67 to 1.77; 1.63 to 1.80; 1.58 to 1.73 GHz/V
      - 
      - extracted
      - tune
    * - Largest over smallest local gain within 9.7 to 10.3 GHz
-     - 1.05; 1.11; 1.09
+     - 1.06; 1.10; 1.09
      - at most 3
      - extracted
      - tune
    * - Supply pushing, vdd ±5 %, band and code held
-     - 0.067; 0.092; 0.069 GHz/V
+     - 0.071; 0.099; 0.075 GHz/V
      - at most 0.3 GHz/V
      - extracted
      - pushing
    * - Largest difference of the model from the transistors over the control range, tt
-     - 1.31 %
+     - 1.23 %
      - at most 2 %
      - model
      - model
    * - Frequency error of the tanh law alone
-     - 0.41; 0.45; 0.35 %
+     - 0.42; 0.44; 0.35 %
      - 
      - model
      - model
    * - Settling time from en, swing within 0.3 to 0.5 V
-     - 35.3; 45.6; 55.6 ns
+     - 35.2; 45.6; 47.0 ns
      - at most 80 ns
      - extracted
      - system
    * - Differential peak amplitude after trim, I and Q
-     - 0.453; 0.405; 0.453 V
+     - 0.431; 0.416; 0.434 V
      - 0.3 to 0.5 V
      - extracted
      - system
    * - Held code less the lowest code reaching 0.4 V
-     - +1; 0; 0 LSB
+     - 0; 0; 0 LSB
      - -1 to +1 LSB
      - extracted
      - code
    * - Amplitude at code 31
-     - 0.94; 0.85; 0.94 V
+     - 0.94; 0.86; 0.94 V
      - 
      - extracted
      - code
    * - Amplitude over vtune 0 to 1.2 V, band and code held
-     - 0.430 to 0.513; 0.385 to 0.459; 0.432 to 0.521 V (open)
+     - 0.425 to 0.460; 0.412 to 0.459; 0.425 to 0.450 V
      - 0.3 to 0.5 V
      - extracted
      - tune
+   * - Amplitude after a move from 0 °C, 1.08 V to 85 °C, 1.32 V, and back, code and band held from the trim
+     - 0.512, 0.348; 0.521, 0.337; 0.487, 0.364 V (open)
+     - 0.3 to 0.5 V
+     - extracted
+     - drift
    * - Supply current after calibration
-     - 7.74; 6.50; 9.09 mA
+     - 7.70; 6.67; 9.12 mA
      - at most 16 mA at tt
      - extracted
      - system
@@ -188,12 +194,12 @@ Every figure names its source. *Extracted* figures come from transistor-level be
      - extracted
      - system
    * - Peak forward base-collector voltage of the buffer inputs
-     - 0.19; 0.16; 0.21 V
+     - 0.19; 0.17; 0.21 V
      - at most 0.4 V
      - extracted
      - system
    * - DAC bit skew, slowest bit edge
-     - 0.026, 0.095; 0.054, 0.142; 0.020, 0.070 ns
+     - 0.018, 0.092; 0.054, 0.140; 0.034, 0.067 ns
      - at most 0.2 ns, 0.3 ns
      - extracted
      - system
@@ -217,18 +223,23 @@ Every figure names its source. *Extracted* figures come from transistor-level be
      - 0.37 to 0.43 V
      - schematic
      - detector
-   * - Phase noise at 1 MHz offset, estimate
-     - -97.9; -97.7; -97.5 dBc/Hz
+   * - Phase noise at 1 MHz offset, estimate along the cycle
+     - -98.1; -98.1; -98.0 dBc/Hz
      - at most -95 dBc/Hz
      - model
      - model
-   * - Leeson term, tuning network's term at its worst control point
-     - -100.2, -101.8; -100.0, -101.6; -100.1, -101.0 dBc/Hz
+   * - Phase noise at 1 MHz offset, estimate at the balanced point
+     - -98.0; -97.9; -97.6 dBc/Hz
+     - 
+     - model
+     - model
+   * - Leeson term, tuning network's term, tail's term at the trim
+     - -100.7, -102.4, -109.3; -100.6, -101.8, -116.8; -100.6, -102.4, -108.8 dBc/Hz
      - 
      - model
      - model
    * - Loaded Q, noise factor
-     - 8.63, 9.82; 8.51, 9.83; 8.74, 8.38
+     - 9.76, 8.52; 9.04, 9.04; 10.33, 7.48
      - 
      - model
      - model
@@ -238,7 +249,7 @@ Every figure names its source. *Extracted* figures come from transistor-level be
      - model
      - model
    * - Tank inductance with feeds, tank-node wiring
-     - 0.678 nH, 40.4 fF (tt)
+     - 0.676 nH, 40.4 fF (tt)
      - 
      - model
      - model
@@ -250,16 +261,66 @@ Every figure names its source. *Extracted* figures come from transistor-level be
 
 The sign-off's own table words the rows of signoff/qvco.toml as "met on the schematic". The netlists that it simulated for quad_core and tail_dac are the extracted ones (build/signoff/qvco/netlists/quad_core.spice is headed "extracted by the project"), and signoff/core.toml words its row "layout".
 
-The I/Q error under mismatch counts every device that the PDK models with mismatch. The slices and band switches are copies of one device by m, which the PDK gives a single length and width offset, while in the layout each copy is its own device. The iq bench therefore gives each line's copies the spread of their mean offset (design notes, I/Q error under mismatch with the tuning network). The model's I/Q error counts the area mismatch of the core's HBTs only.
+The I/Q error under mismatch counts every device that the PDK models with mismatch. The slices and band switches are copies of one device by m, which the PDK gives a single length and width offset, while in the layout each copy is its own device. The iq bench therefore gives each line's copies the spread of their mean offset (design notes, I/Q error under mismatch with the tuning network). The model's I/Q error steps every device class of the I tank and its tails by one kit sigma with the tails on, and counts each variance twice for the mirror device in the other core.
 
 The supply pushing is static: each supply is held from the start of its run. Ripple above the slices' gate pole, near 25 MHz, reaches the slice gates through their coupling capacitors and moves the frequency by up to about 1.7 GHz/V of ripple.
 
-Phase noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so the model takes Leeson's formula, L(Δf) = 10·log10[(2·F·k·T/Ps)·(1 + (f0/(2·QL·Δf))²)], with the noise factor F from .noise of the core at its balanced operating point, the loaded Q, and the signal power Ps that the model's trimmed swing drives into the tank's loss. To that it adds the frequency noise of the taps and of vtune's 1 kΩ source, from .noise at 1 MHz at each slice's bias node times the slice's simulated gain, at the control point where it is largest. Cyclostationary noise, tail noise folded onto the carrier and flicker noise are left out, so the true figure is likely to be worse.
+Phase noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so the model runs .noise of the core at 24 points of one steady-state period of the trim, with the tank and every AC-coupled net held at its level there, and weights each device group's noise by the tank's impulse sensitivity. It takes Leeson's formula, L(Δf) = 10·log10[(2·F·k·T/Ps)·(1 + (f0/(2·QL·Δf))²)], with that noise factor F, and the loaded Q, carrier and signal power Ps of the trim. To that it adds the frequency noise of the taps and of vtune's 1 kΩ source, from .noise at 1 MHz at each slice's bias node times the slice's simulated gain, and the tail's noise at 1 MHz times the measured frequency sensitivity to each tail current. The older estimate at the balanced operating point is printed beside it as ``pn_balanced_1mhz_dbc``. Flicker noise of the HBTs is left out.
+
+The estimate along the cycle splits by device group as below (dBc/Hz at 1 MHz, model bench on the extracted core in the CI run above). The groups add as powers to the estimate within 0.1 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device group
+     - tt
+     - slow
+     - fast
+   * - vtune's 1 kΩ source, through the slices
+     - -104.9
+     - -104.8
+     - -104.9
+   * - Lag resistors (1.2 kΩ)
+     - -105.6
+     - -105.9
+     - -105.6
+   * - Varactor network (slices, gate resistors, taps, band bank)
+     - -105.6
+     - -104.6
+     - -105.6
+   * - Switching HBTs
+     - -105.8
+     - -105.0
+     - -106.0
+   * - Tail DAC, tail term and bias, with the tail's upconverted term
+     - -108.2
+     - -112.8
+     - -107.7
+   * - Coupling HBTs
+     - -108.7
+     - -108.2
+     - -108.8
+   * - Tank inductor and wiring
+     - -111.3
+     - -111.7
+     - -110.4
+   * - Base bias resistors
+     - -114.4
+     - -115.6
+     - -112.7
+   * - Others
+     - -124.1
+     - -125.1
+     - -122.8
+   * - Estimate along the cycle
+     - -98.1
+     - -98.1
+     - -98.0
 
 Bands at the corners and crossings
 ----------------------------------
 
-The tune bench searches the band at vtune 0.37 V and sweeps vtune over 0 to 1.2 V with band and code held. The corners come from the CI run above, and the crossings from ``make crossings`` on commit ef44e97 (page Corner crossings), all on the extracted core.
+The tune bench searches the band at vtune 0.37 V and sweeps vtune over 0 to 1.2 V with band and code held. The corners come from the CI run above, and the crossings from ``make crossings`` on commit ef44e97 (page Corner crossings), before the tail term, all on the extracted core. The tail term changes the held code, not the band.
 
 .. list-table::
    :header-rows: 1
@@ -272,19 +333,19 @@ The tune bench searches the band at vtune 0.37 V and sweeps vtune over 0 to 1.2 
      - Margin above 10.3 GHz
    * - tt, 1.2 V, 27 °C
      - 8
-     - 9.404 to 10.561 GHz
-     - 3.05 %
-     - 2.53 %
+     - 9.405 to 10.554 GHz
+     - 3.04 %
+     - 2.47 %
    * - slow: ss, 1.08 V, 0 °C, wcs
      - 7
-     - 9.344 to 10.433 GHz
-     - 3.67 %
+     - 9.350 to 10.433 GHz
+     - 3.61 %
      - 1.29 %
    * - fast: ff, 1.32 V, 85 °C, bcs
      - 9
-     - 9.523 to 10.735 GHz
-     - 1.82 %
-     - 4.22 %
+     - 9.525 to 10.724 GHz
+     - 1.80 %
+     - 4.12 %
    * - ss MOS, 1.08 V, 0 °C, typical passives and HBTs
      - 10
      - 9.377 to 10.428 GHz
@@ -394,10 +455,11 @@ Limitations
 
 These items are open and listed in signoff/pending:
 
-- With band and code held, the amplitude over the control range reaches 0.513 V at tt and 0.521 V at the fast corner, over the window of 0.3 to 0.5 V. The swing grows with frequency squared through the inductor's series loss, and the tanks carry no load that would flatten it.
-- The I/Q error under mismatch is 5.81 degrees as mean plus three sigmas, over the limit of 5 degrees. The core's HBTs and the CML buffers set most of it.
-- The detector's decision follows the tank's second-harmonic common mode, so in the whole circuit the comparator trips a few millivolts above the detector bench, and at tt the held code is one LSB above the lowest code reaching 0.4 V.
-- At one corner crossing (ss MOS, wcs HBTs, bcs resistors and capacitors, 1.08 V, 0 °C) the chosen band reaches only 0.89 % above 10.3 GHz.
+- The I/Q error under mismatch is 5.06 degrees as mean plus three sigmas, over the limit of 5 degrees. The core's switching and coupling HBTs, the swing clamps and the CML buffers' input devices set most of it (design notes, I/Q error split within the core and the buffers).
+- Trimmed at 0 °C and 1.08 V and moved to 85 °C and 1.32 V with the code held, the swing reaches 0.512 V at tt and 0.521 V at the slow corner, over 0.5 V, because the tail current follows the supply through the tail node.
+- The detector's decision follows the tank's second-harmonic common mode, so the held code depends on where the trim falls between two codes.
+- At one corner crossing (ss MOS, wcs HBTs, bcs resistors and capacitors, 1.08 V, 0 °C) the chosen band reaches only 0.89 % above 10.3 GHz. The crossings were not run again with the tail term.
+- The whole CI run takes more simulation CPU than its budget of 180 CPU-minutes (doc/cpu_cost.rst).
 - The stretch goals of the phase noise (-100 dBc/Hz) and of the I/Q error under mismatch (1.5 degrees) are missed.
 
 The corner crossings, five runs outside the three corners, are recorded on the page Corner crossings (``make crossings``). The whole-circuit power-up from a supply ramp (``make powerup``) was run with ``en`` 15 µs after the supplies (commit ef44e97), where the trim matched the settled system bench but the lowest tap was still 15 % short. A run with ``en`` at 45 µs (commit 93e02c4) did not finish within the bench's 120-minute limit, so the 45 µs in the port table rests on the bias block's own settling (design notes, Varactor taps slow at the cold corner).

@@ -15,6 +15,7 @@ thuja-qvco is a 10 GHz quadrature LC oscillator for the clock-recovery loop of a
     i_p/i_n  tails (4)       tap1..tap4           q_p/q_n
         |        |               ^                    |
         |    tail_dac <-- bits <-- and2 <-- code[4:0] -- amp_cal (SystemVerilog)
+        |    tune_tail <-- vtune, vlow from bias (adds to the four tails)
         |        ^               |                          ^    ^
         |      nbias <------- bias <-- vref                 |    clk (200 MHz)
         +--> peak_detector -- vpk, vrep --> strongarm -- cmp
@@ -24,20 +25,21 @@ thuja-qvco is a 10 GHz quadrature LC oscillator for the clock-recovery loop of a
 
 ## Results
 
-The quadrature core and the tail DAC are drawn (layout/), clean in DRC and matched in LVS, and every bench simulates their extracted netlists, with the varactor slices and band switches in the PDK's RF model. The datasheet (doc/datasheet.rst) gives every figure with its source, the band table at the corners and crossings, the curves and the operation. The main figures, from the whole CI run of commit 93e02c4 (`.ci/run` on a clean clone), at tt; slow; fast:
+The quadrature core and the tail DAC are drawn (layout/), clean in DRC and matched in LVS, and every bench simulates their extracted netlists, with the varactor slices and band switches in the PDK's RF model. The datasheet (doc/datasheet.rst) gives every figure with its source, the band table at the corners and crossings, the curves and the operation. The main figures, from the whole CI run of commit af305e0 (`.ci/run` on a clean clone), at tt; slow; fast:
 
 | figure | value | limit |
 | --- | --- | --- |
-| Phase by which Q lags I | 90.06; 90.07; 90.06 deg | 80 to 100 deg |
-| Frequency over vtune 0 to 1.2 V, chosen band | 9.40 to 10.56; 9.34 to 10.43; 9.52 to 10.73 GHz | covers 9.7 to 10.3 GHz |
-| Supply pushing | 0.067; 0.092; 0.069 GHz/V | at most 0.3 GHz/V |
-| Largest over smallest local gain within 9.7 to 10.3 GHz | 1.05; 1.11; 1.09 | at most 3 |
-| Amplitude after trim | 0.453; 0.405; 0.453 V | 0.3 to 0.5 V |
-| Settling time from en | 35.3; 45.6; 55.6 ns | at most 80 ns |
-| Supply current | 7.74 mA at tt | at most 16 mA |
-| Phase noise at 1 MHz, estimate (model) | -97.9; -97.7; -97.5 dBc/Hz | at most -95 dBc/Hz |
+| Phase by which Q lags I | 90.06; 90.06; 90.06 deg | 80 to 100 deg |
+| Frequency over vtune 0 to 1.2 V, chosen band | 9.41 to 10.55; 9.35 to 10.43; 9.53 to 10.72 GHz | covers 9.7 to 10.3 GHz |
+| Supply pushing | 0.071; 0.099; 0.075 GHz/V | at most 0.3 GHz/V |
+| Largest over smallest local gain within 9.7 to 10.3 GHz | 1.06; 1.10; 1.09 | at most 3 |
+| Amplitude after trim | 0.431; 0.416; 0.434 V | 0.3 to 0.5 V |
+| Amplitude over vtune 0 to 1.2 V, code held | 0.425 to 0.460; 0.412 to 0.459; 0.425 to 0.450 V | 0.3 to 0.5 V |
+| Settling time from en | 35.2; 45.6; 47.0 ns | at most 80 ns |
+| Supply current | 7.70 mA at tt | at most 16 mA |
+| Phase noise at 1 MHz, estimate along the cycle (model) | -98.1; -98.1; -98.0 dBc/Hz | at most -95 dBc/Hz |
 
-`signoff run signoff/qvco.toml` ends SIGNOFF OPEN, because the rows listed in `signoff/pending` are not met: the amplitude over the control range with the code held (up to 0.521 V at the fast corner) and the I/Q error under mismatch (5.81 against 5 degrees). The pending list also holds the band margin at one corner crossing, the detector's dependence on the tank's common mode, the stretch goals and the calibration configuration that comes with the drawn detector. `signoff run signoff/core.toml` ends SIGNOFF PASS.
+`signoff run signoff/qvco.toml` ends SIGNOFF OPEN, because the rows listed in `signoff/pending` are not met: the I/Q error under mismatch (5.06 against 5 degrees) and the amplitude after a supply and temperature move with the code held (up to 0.521 V at the slow corner, drift bench). The pending list also holds the band margin at one corner crossing, the detector's dependence on the tank's common mode, the CPU budget, the stretch goals and the calibration configuration that comes with the drawn detector. `signoff run signoff/core.toml` ends SIGNOFF PASS.
 
 ![Frequency, local gain and amplitude over the control range at three corners](doc/tuning.png)
 
