@@ -3,7 +3,7 @@ CPU cost
 
 Every bench runs one ngspice thread a simulation. The Makefile prints the user CPU time of each sign-off run, and the budget of 180 CPU-minutes counts the simulation, that is both sign-off runs.
 
-The whole run of ``.ci/run`` on a clean clone of commit 93e02c4, with an empty HOME, on the 8-core development machine, took 12225 s of user CPU and 2888 s of wall time. ``signoff run signoff/qvco.toml`` took 11973 s of user CPU (199.6 CPU-minutes) and 2777 s of wall time, and ``signoff run signoff/core.toml`` 230 s of user CPU and 88 s of wall time, with DRC, LVS and extraction of both drawn cells. Together that is 203 CPU-minutes of simulation, over the budget of 180, and the item is open in signoff/pending. That run ended SIGNOFF FAIL for qvco.toml only because the planted fault taps_from_vdd no longer applied to the bias block, whose comment it carried as context; the patch was regenerated afterwards and checked with ``git apply --check``, and the whole run was not repeated. A power-up run (one thread) and a tune run on the schematic core shared the machine during part of that run, which raises the CPU time of every run a little: alone, one sample of the iq bench took 45 s of user CPU against 51 s with the machine full.
+The whole run of ``.ci/run`` on a clean clone of commit af305e0, with an empty HOME, on the 8-core development machine, took 18486 s of user CPU and 4083 s of wall time. ``signoff run signoff/qvco.toml`` took 18277 s of user CPU (304.6 CPU-minutes) and 3999 s of wall time, and ``signoff run signoff/core.toml`` 187 s of user CPU and 63 s of wall time. Together that is 308 CPU-minutes of simulation, over the budget of 180, and the item is open in signoff/pending. The drift bench, new in that run, makes two trims on the whole circuit at each corner, about 70 CPU-minutes in all, and the model bench's estimate along the cycle costs about a quarter more than the balanced-point estimate did. Development runs shared the machine during part of that run. Before it, the CI run of commit 93e02c4 took 12225 s of user CPU, 203 CPU-minutes of simulation.
 
 The table gives each bench's share of the whole circuit's spec check, from the elapsed time of each run folder in a development run of the whole sign-off on commit ef44e97, in which every run was single-threaded and shared the same full machine. Its spec check took 1698 s of wall time and its fault check, which runs the rows that the four planted faults break (the system bench at tt, the model bench and the pushing bench at three corners, and the logic bench), 833 s.
 

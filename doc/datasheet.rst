@@ -377,6 +377,8 @@ The usable span of vtune is where the local gain stays within a third of its lar
 Curves
 ------
 
+The curves come from the whole CI run of commit af305e0, and the schematic curve from ``signoff sim signoff/qvco.toml tune --corner tt --schematic`` on the same tree.
+
 .. figure:: tuning.png
 
    Frequency, local gain and tank I amplitude against control at the three corners, with band and code held from the trim (tune bench, extracted core). The grey bands are the required range and the amplitude window of 0.3 to 0.5 V, and the dotted line is the trim at 0.37 V.
@@ -391,7 +393,7 @@ Curves
 
 .. figure:: phase_noise.png
 
-   Phase-noise estimate against offset at the three corners (model). The dashed line is the specification's limit of -95 dBc/Hz at 1 MHz.
+   Phase-noise estimate against offset at the three corners (model), along the cycle (solid) and at the balanced point (dashed). The dash-dotted line is the specification's limit of -95 dBc/Hz at 1 MHz.
 
 .. figure:: quad_core.png
 
