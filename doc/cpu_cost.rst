@@ -42,6 +42,10 @@ The table gives each bench's share of the whole circuit's spec check, from the e
      - three runs of 20 ns at the supply and 5 % either side
      - 3 corners, and three more for a planted fault
      - 3 %
+   * - drift (not in that run)
+     - at each end of the temperature and supply range, the band search and the search on the whole circuit, then 16 ns at the other end with code and band held
+     - 3 corners
+     - about 70 CPU-minutes in the run of commit af305e0
    * - dac, flow, rtl
      - the tail DAC's step transients, the OpenROAD flow of amp_cal, the logic testbench
      - 3 corners, once, once
