@@ -57,8 +57,8 @@ CYCLE_STEP_NS = 8.0
 CYCLE_READ_NS = 2.5
 GROUPS = ("switching_hbt", "coupling_hbt", "base_resistors", "lag_resistors", "tail_and_bias",
           "varactor_network", "vtune_source", "tank", "other")
-BLOCK_GROUPS = {"tail_dac": "tail_and_bias", "tune_tail": "tail_and_bias", "bias": "tail_and_bias",
-                "tank_inductor": "tank", "tank_wiring": "tank"}
+BLOCK_GROUPS = {"tail_dac": "tail_and_bias", "bias": "tail_and_bias", "tank_inductor": "tank",
+                "tank_wiring": "tank"}
 TUNING_GROUPS = {"resistors": "varactor_network", "taps": "varactor_network", "vtune": "vtune_source",
                  "other": "other"}
 

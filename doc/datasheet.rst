@@ -267,7 +267,7 @@ The supply pushing is static: each supply is held from the start of its run. Rip
 
 Phase noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so the model runs .noise of the core at 24 points of one steady-state period of the trim, with the tank and every AC-coupled net held at its level there, and weights each device group's noise by the tank's impulse sensitivity. It takes Leeson's formula, L(Δf) = 10·log10[(2·F·k·T/Ps)·(1 + (f0/(2·QL·Δf))²)], with that noise factor F, and the loaded Q, carrier and signal power Ps of the trim. To that it adds the frequency noise of the taps and of vtune's 1 kΩ source, from .noise at 1 MHz at each slice's bias node times the slice's simulated gain, and the tail's noise at 1 MHz times the measured frequency sensitivity to each tail current. The older estimate at the balanced operating point is printed beside it as ``pn_balanced_1mhz_dbc``. Flicker noise of the HBTs is left out.
 
-The estimate along the cycle splits by device group as below (dBc/Hz at 1 MHz, model bench on the extracted core in the CI run above). The groups add as powers to the estimate within 0.1 dB. In that run the tail term's own devices were counted under Others, which held -124.1 dBc/Hz at most; the bench now counts them with the tail DAC and bias. The tail's upconverted term, read at the tail nodes, includes them either way.
+The estimate along the cycle splits by device group as below (dBc/Hz at 1 MHz, model bench on the extracted core in the CI run above). The groups add as powers to the estimate within 0.1 dB. The model bench counts the tail term's own devices under Others, which holds -124.1 dBc/Hz at most, and not with the tail DAC and bias. The tail's upconverted term, read at the tail nodes, includes them.
 
 .. list-table::
    :header-rows: 1

@@ -710,6 +710,7 @@ def main(argv=None):
     return 0
 
 
+
 # Cycle sampling for the model
 
 def fundamental(time, signal, frequency, t0, t1, points=64):
@@ -744,7 +745,6 @@ def cycle_times(frequency, phase, count, t1):
     start = (turns - phase / (2 * np.pi)) / frequency
     steps = np.arange(count)
     return start + steps / (count * frequency), 2 * np.pi * steps / count
-
 
 if __name__ == "__main__":
     sys.exit(main())
